@@ -1,0 +1,40 @@
+haucia harmonic distortion at 10 mV and 10 kHz
+
+.include spice/core.spice
+.include spice/haucia.spice
+.include benches/fixture.spice
+.param sinamp=0.010 sinfreq=10k sindelay=10u
+
+vdd_src vdd_pin 0 {vdd}
+ven en_pin 0 pwl(0 0 1u 0 1.01u {vdd})
+vexc_src exc_drv 0 pwl(0 0 1u 0 1.01u {vexc})
+rexc exc_drv exc 1
+
+.control
+save v(outp) v(outn)
+tran 50n 310u 0 100n
+linearize v(outp) v(outn)
+let vout = v(outp) - v(outn)
+
+* two whole periods after one period of settling
+let first = 2200
+let last = 6199
+let window = vout[first, last]
+let moment = time[first, last]
+let amplitudes = vector(5)
+let harmonic = 1
+while harmonic <= 5
+  let phase = 2 * pi * harmonic * 10k * moment
+  let in_phase = 2 * mean(window * cos(phase))
+  let quadrature = 2 * mean(window * sin(phase))
+  let amplitudes[harmonic - 1] = sqrt(in_phase ^ 2 + quadrature ^ 2)
+  let harmonic = harmonic + 1
+end
+let distortion = sqrt(amplitudes[1] ^ 2 + amplitudes[2] ^ 2 + amplitudes[3] ^ 2 + amplitudes[4] ^ 2)
+let thd_db = 20 * log10(distortion / amplitudes[0])
+let fundamental = amplitudes[0]
+echo "thd_fundamental_v = $&fundamental"
+echo "thd_db = $&thd_db"
+.endc
+
+.end

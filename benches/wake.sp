@@ -1,0 +1,54 @@
+haucia wake at full-scale input
+
+.include spice/core.spice
+.include spice/haucia.spice
+.include benches/fixture.spice
+.param vin=0.010
+
+* conversions of 10 us: first enable, then re-enables after 2 us and 20 us off
+vdd_src vdd_pin 0 {vdd}
+ven en_pin 0 pwl(0 0 1u 0 1.01u {vdd} 11u {vdd} 11.01u 0 13u 0 13.01u {vdd}
++ 23u {vdd} 23.01u 0 43u 0 43.01u {vdd} 53u {vdd})
+vexc_src exc_drv 0 pwl(0 0 1u 0 1.01u {vexc} 11u {vexc} 11.01u 0 13u 0 13.01u {vexc}
++ 23u {vexc} 23.01u 0 43u 0 43.01u {vexc} 53u {vexc})
+rexc exc_drv exc 1
+
+.control
+save v(outp) v(outn) i(vdd_src)
+tran 5n 53u 0 20n
+let vout = v(outp) - v(outn)
+let idd = -i(vdd_src)
+meas tran final_first avg vout from=10.5u to=11u
+meas tran early_first find vout at=4u
+meas tran final_short avg vout from=22.5u to=23u
+meas tran early_short find vout at=16u
+meas tran final_long avg vout from=52.5u to=53u
+meas tran early_long find vout at=46u
+meas tran idd_on avg idd from=10.5u to=11u
+let error_first = abs(early_first - final_first)
+let error_short = abs(early_short - final_short)
+let error_long = abs(early_long - final_long)
+let worst = max(error_first, max(error_short, error_long))
+let idd_on_ua = idd_on * 1e6
+set worst_mid = "$&worst"
+set out_v = "$&final_first"
+set idd_on_ua = "$&idd_on_ua"
+
+* top of both trim ranges: largest Z swing and the full DAC current
+alterparam gcode=31
+alterparam ocode=63
+reset
+save v(outp) v(outn)
+tran 5n 11u 0 20n
+let vout = v(outp) - v(outn)
+meas tran final_top avg vout from=10.5u to=11u
+meas tran early_top find vout at=4u
+let error_top = abs(early_top - final_top)
+let settle_mv = max($worst_mid, error_top) * 1e3
+
+echo "settle_mv = $&settle_mv"
+echo "out_v = $out_v"
+echo "idd_on_ua = $idd_on_ua"
+.endc
+
+.end

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and reviewed again later against the specification. Each finding below was worked as a concrete case through the plan. The table keeps the failing case, its severity, the fix and the run that covers it. Where no run covers a finding yet, the pending item that keeps it open is named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Balanced bridge at tt. In common mode X is loaded only by the Ia source and the M5 cascode, so the X loop gains a second integrator and crosses unity with no phase left.
+     - fatal
+     - The X loop is compensated for an open X node: a MIM Miller capacitor with a nulling resistor across M7, and a lead-lag network at the error amplifier output.
+     - stab bench, both modes, row conveyor_pm
+   * - R2
+     - Gain code 31 against 16 with 240 ohm of switches gives +11.8%, short of +12%.
+     - serious
+     - The ladder is built from one unit resistor (RX 6 units, base 103, segments 1 to 16 units), and the four switches closed at code 16 stay below 150 ohm.
+     - trimrange bench, rows gain_trim_low and gain_trim_high
+   * - R3
+     - Gain held from 27 C to 105 C. The contact heads of res_high_po have no temperature coefficient and weigh 7.5% of RX but 0.75% of RZ.
+     - serious
+     - RX, every RZ part and RREF are strings of one unit device of a single width and length.
+     - trim bench at every corner, row gain
+   * - R4
+     - Gain held across corners with an X loop gain of 55 dB. The RX current error of 2/T changes by 0.18% from 27 C to the fast corner.
+     - serious
+     - Differential X loop gain of at least 66 dB at every corner, with M9 as a gain stage.
+     - trim bench, row gain; the stab bench prints conv_loop_db
+   * - R5
+     - Gain held at the temperature ends. A plain PMOS fold source of about 1 Mohm beside M10 takes 0.85% of the signal current.
+     - serious
+     - The fold source is cascoded.
+     - trim bench at every corner, row gain
+   * - R6
+     - Wake at gain code 31, slow corner, full scale. Z reaches 0.62 V where the buffer's input range ends near 0.63 V.
+     - serious
+     - The buffer's pfet_01v8_lvt input pair has its nwell tied to its common source.
+     - wake bench, second run at gain 31 and offset 63, rows settle and function
+   * - R7
+     - Trim readings at mid codes with an untrimmed offset above +2.5 mV. A full-scale reading clips one output, and at +8 mV the gain is set 8% high.
+     - serious
+     - Single-ended readings, the zero reading first, the full-scale reading of the opposing sign, a window of 0.10 to 0.70 V, and a second pass.
+     - trim tests (two-pass 8 mV case, clipped reading), trim bench, rows gain and offset
+   * - R8
+     - Wake prints out_v for both runs, so the code-31 run breaks the function rows. Offset code 32 never exercises IREF settling.
+     - serious
+     - out_v and idd_on_ua come from the mid-code run only. The second run uses gain 31 and offset 63, and settle_mv is the worse of the two.
+     - wake bench, rows settle, function and function_tt
+   * - R9
+     - A ratio of two starts through the same start-up branch passes a branch that never lets go, or a multiplier that never starts.
+     - serious
+     - Four starts, the worst IB ratio, and a row holding the start-up branch below 1% of IB.
+     - start bench, rows startup and startup_release, planted fault startup_open
+   * - R10
+     - CMRR under mismatch with kit resistors in the bridge reads about 50 dB whatever the amplifier does, and clipped outputs read as infinite CMRR.
+     - serious
+     - The bridge is plain resistors. CMRR is referred to the input difference at the pins, and no figure is printed when the step gain lies outside 36 to 44.
+     - cmrr bench, row cmrr; bench test cmrr-clipped
+   * - R11
+     - Trim near code 32 under mismatch. Units of 100 nA in weak inversion give a 0.15 mV sigma step error at the major carry.
+     - serious
+     - DAC units in strong inversion, sized for sigma below 1%, and a second trim pass.
+     - trim bench under mismatch, row offset
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A re-enable on a charged VDDA where the start-up does not fire. IB stays at leakage, so IB at 3 us over IB at the end reads 1.00 and passes.
+     - serious
+     - The start bench divides by the running IB from a separate operating point, which must lie between 5 and 20 uA, and a start that ends below half of it prints its ratio and fails the row.
+     - start bench, row startup; bench test start-dead
+   * - S2
+     - A repeat conversion at -40 C after 20 us off. PB has drifted toward VDDA, so the PMOS sources start late and the output misses 0.8 mV at 3 us while every row passes.
+     - serious
+     - The wake bench re-enables after 2 us and after 20 us off, each following a full conversion, and settle_mv takes the worst error of every enable.
+     - wake bench, row settle
+   * - S3
+     - Mismatch between M7 and M8 near weak inversion shifts the trimmed gain by about 0.3% per sigma when cold, while the gain row runs without mismatch.
+     - serious
+     - A project row holds the trimmed gain within 1% over 20 mismatch samples at each corner.
+     - trim bench under mismatch, project row gain_mismatch

@@ -1,0 +1,55 @@
+.subckt conveyor Y X ZS Z VDDA VSS NB PB NCAS PCAS PBC PPED
+
+* error amplifier
+XM1 drain1 Y tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 120 um2 for offset, weak inversion
+XM2 drain2 X tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matches M1
+XMT1 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit sink
+XMT2 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit sink
+XMT3 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ returns the shift branch
+XM3 mirror shield drain1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ short, low drain cap
+XM4 amp shield drain2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matches M3
+XML1 mirror mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ lvt for headroom at ss
+XML2 amp mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matches ML1
+
+* cascode gate tracks the tail
+* The shift branch holds M1 and M2 at about 0.2 V drain-source over the whole
+* input range, because a fixed cascode gate has no window at ss, 1.6 V and Y = 1.0 V.
+XMSB shield PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ unit source
+XMSD shield shield shift VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ replica of M3
+xrs shift tail VSS sky130_fd_pr__res_high_po_0p35 l=19.15  $ 20 kohm, 0.2 V over the tail
+
+* lead-lag at the amplifier output
+* The open X node in common mode is an integrator of its own, so the first
+* stage must look resistive (10 kohm) above a few MHz. CZ returns to the
+* mirror node, which sits at the output level, so it starts without charge.
+xrz amp lag VSS sky130_fd_pr__res_high_po_0p35 l=9.09  $ 10 kohm, lead-lag zero
+XCZ1 lag mirror sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ zero below the crossing
+XCZ2 lag mirror sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCZ3 lag mirror sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCZ4 lag mirror sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* gain stage
+XM9 gate amp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ same density as ML2, no systematic offset
+XMID gate NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ ID, unit sink
+
+* miller capacitor across M7 with nulling resistor
+xrc gate miller VSS sky130_fd_pr__res_high_po_0p35 l=9.09  $ 10 kohm, nulls the miller zero
+XCC miller X sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ sets the common-mode crossing
+
+* X sink and its copy
+XM7 drain7 gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ weak inversion for gm, small gate load
+XM5 X NCAS drain7 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ cascode
+XM8 drain8 gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches M7
+XM6 ZS NCAS drain8 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches M5
+XMIA source PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ Ia, unit source
+XMIC X PBC source VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ unit cascode
+
+* fold source and output cascode
+XMFB fold PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ Ia, unit source
+XMFP fold PPED VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ IPED, unit source
+XMFC1 ZS PBC fold VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ two cascodes for two units
+XMFC2 ZS PBC fold VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* M10 is lvt with its nwell on ZS, because a pfet_01v8 would need PCAS below VSS.
+XM10 Z PCAS ZS ZS sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica size in bias
+
+.ends conveyor

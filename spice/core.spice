@@ -1,0 +1,27 @@
+.subckt core INP INN ZSP ZSN ZP ZN VDDA VSS NB PB NCAS PCAS PBC PPED G0 G1 G2 G3 G4
+
+* conveyors
+xconvp INP xp ZSP ZP VDDA VSS NB PB NCAS PCAS PBC PPED conveyor
+xconvn INN xn ZSN ZN VDDA VSS NB PB NCAS PCAS PBC PPED conveyor
+
+* gain resistor, six units
+XRX1 xp rx1 VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+XRX2 rx1 rx2 VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+XRX3 rx2 rx3 VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+XRX4 rx3 rx4 VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+XRX5 rx4 rx5 VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+XRX6 rx5 xn VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+
+* load resistors
+xladderp ZP VDDA VSS G0 G1 G2 G3 G4 rz_ladder
+xladdern ZN VDDA VSS G0 G1 G2 G3 G4 rz_ladder
+
+* wire loads
+CwXP xp VSS 20f
+CwXN xn VSS 20f
+CwZSP ZSP VSS 10f
+CwZSN ZSN VSS 10f
+CwZP ZP VSS 15f
+CwZN ZN VSS 15f
+
+.ends core

@@ -1,0 +1,140 @@
+* unit sink: two long devices in series under a cascode, 0.9 % sigma at 100 nA
+.subckt dac_unit D UNIT NCAS VSS
+xcascode D NCAS drain VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ wide for vgs, sink drain near 0.45 v
+xupper drain UNIT middle VSS sky130_fd_pr__nfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ strong inversion at 100 na
+xlower middle UNIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ l=16 is the model's safe bound, so two in series
+.ends dac_unit
+
+.subckt dac_units2 D UNIT NCAS VSS
+xfirst D UNIT NCAS VSS dac_unit
+xsecond D UNIT NCAS VSS dac_unit
+.ends dac_units2
+
+.subckt dac_units4 D UNIT NCAS VSS
+xfirst D UNIT NCAS VSS dac_units2
+xsecond D UNIT NCAS VSS dac_units2
+.ends dac_units4
+
+.subckt dac_units8 D UNIT NCAS VSS
+xfirst D UNIT NCAS VSS dac_units4
+xsecond D UNIT NCAS VSS dac_units4
+.ends dac_units8
+
+.subckt dac_units16 D UNIT NCAS VSS
+xfirst D UNIT NCAS VSS dac_units8
+xsecond D UNIT NCAS VSS dac_units8
+.ends dac_units16
+
+.subckt dac_units32 D UNIT NCAS VSS
+xfirst D UNIT NCAS VSS dac_units16
+xsecond D UNIT NCAS VSS dac_units16
+.ends dac_units32
+
+* steering pair with its local inverters, high bit to ZSP
+.subckt dac_steer BIT D ZSP ZSN VDDA VSS
+xinvertn bitn BIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
+xinvertp bitn BIT VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbuffern bitp bitn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbufferp bitp bitn VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsteerp ZSP bitp D VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ l=0.5 for low leakage when off
+xsteern ZSN bitn D VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends dac_steer
+
+* strings of the unit resistor, the geometry of RZ and RX
+.subckt dac_rstring2 A B VSS
+xfirst A middle VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+xsecond middle B VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+.ends dac_rstring2
+
+.subckt dac_rstring8 A B VSS
+xfirst A middle1 VSS dac_rstring2
+xsecond middle1 middle2 VSS dac_rstring2
+xthird middle2 middle3 VSS dac_rstring2
+xfourth middle3 B VSS dac_rstring2
+.ends dac_rstring8
+
+.subckt dac_rstring32 A B VSS
+xfirst A middle1 VSS dac_rstring8
+xsecond middle1 middle2 VSS dac_rstring8
+xthird middle2 middle3 VSS dac_rstring8
+xfourth middle3 B VSS dac_rstring8
+.ends dac_rstring32
+
+* tail bias stack of NB units
+.subckt dac_stack2 D NB S VSS
+xupper D NB middle VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ nb unit
+xlower middle NB S VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends dac_stack2
+
+.subckt dac_stack8 D NB S VSS
+xfirst D NB middle1 VSS dac_stack2
+xsecond middle1 NB middle2 VSS dac_stack2
+xthird middle2 NB middle3 VSS dac_stack2
+xfourth middle3 NB S VSS dac_stack2
+.ends dac_stack8
+
+.subckt trim_dac VREF O0 O1 O2 O3 O4 O5 ZSP ZSN PPED VDDA VSS NB PB NCAS PBC
+
+* amplifier bias, sixteen nb units in series for ib/16
+xstackupper tailbias NB tailstack VSS dac_stack8
+xstacklower tailstack NB VSS VSS dac_stack8
+xbiasdiode1 tailbias tailbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small gates keep this line fast
+xbiasdiode2 tailbias tailbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference amplifier
+* The amplifier drives PPED itself, because a pedestal diode above an nmos follower
+* leaves no headroom for VREF at the slow corner (pfet vsg near 1.3 v).
+xtail tail tailbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half a bias diode, about 0.3 ua
+xinputa inleft VREF tail VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt pair, nwell on vdda for output swing
+xinputb inright rref_top tail VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloada inleft inleft VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long l for low offset
+xloadb inright inright VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirrorn turn inleft VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirrorp turn turn VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small gate keeps the mirror pole high
+xpullup PPED turn VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unity copies keep the margin at ss
+xpulldown PPED inright VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pedestal unit into rref, 64 + 16 + 8 + 2 + 1 units and three in parallel
+xpedestal pedestal PPED VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same as the conveyor pedestal device
+xpedcascode rref_top PBC pedestal VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ pbc cascode matches its drain
+xrrefa rref_top rref1 VSS sky130_fd_pr__res_high_po_1p41 l=1.69  $ 91 1/3 units give 8.2 ua
+xrrefb rref_top rref1 VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+xrrefc rref_top rref1 VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+xrref32a rref1 rref2 VSS dac_rstring32
+xrref32b rref2 rref3 VSS dac_rstring32
+xrref16a rref3 rref4 VSS dac_rstring8
+xrref16b rref4 rref5 VSS dac_rstring8
+xrref8 rref5 rref6 VSS dac_rstring8
+xrref2 rref6 rref7 VSS dac_rstring2
+xrref1 rref7 VSS VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+
+* unit reference, 39 units set Iu near 100 na from a 3.9 ua copy
+xcopyupper unitcopy1 PPED VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ two pedestal units in series
+xcopylower unitcopy2 PPED unitcopy1 VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcopycascode unit PBC unitcopy2 VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode32 unit unit NCAS VSS dac_units32
+xdiode4 unit unit NCAS VSS dac_units4
+xdiode2 unit unit NCAS VSS dac_units2
+xdiode1 unit unit NCAS VSS dac_unit
+
+* binary bits
+xsteer0 O0 bit0 ZSP ZSN VDDA VSS dac_steer
+xsinks0 bit0 unit NCAS VSS dac_unit
+xsteer1 O1 bit1 ZSP ZSN VDDA VSS dac_steer
+xsinks1 bit1 unit NCAS VSS dac_units2
+xsteer2 O2 bit2 ZSP ZSN VDDA VSS dac_steer
+xsinks2 bit2 unit NCAS VSS dac_units4
+xsteer3 O3 bit3 ZSP ZSN VDDA VSS dac_steer
+xsinks3 bit3 unit NCAS VSS dac_units8
+xsteer4 O4 bit4 ZSP ZSN VDDA VSS dac_steer
+xsinks4 bit4 unit NCAS VSS dac_units16
+xsteer5 O5 bit5 ZSP ZSN VDDA VSS dac_steer
+xsinks5 bit5 unit NCAS VSS dac_units32
+
+* standing unit on ZSN, through a switch that matches the bit switches
+xstanding ZSN VDDA standing VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinks6 standing unit NCAS VSS dac_unit
+
+CwUNIT unit VSS 40f
+
+.ends trim_dac

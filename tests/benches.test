@@ -1,0 +1,202 @@
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] haucia-benches-[pid]]
+source [file join $root benches trim.tcl]
+
+# run a bench deck unchanged around a stand-in for the chip, and return its figures
+proc figures {bench standin params {models ""} {errors 0}} {
+    set work [file join $::scratch $bench-[incr ::run]]
+    file delete -force $work
+    file mkdir [file join $work spice] [file join $work benches]
+    file copy [file join $::root benches fixture.spice] [file join $work benches]
+    set chip ""
+    foreach name [list standin_loop $standin] {
+        append chip [read_file [file join $::here cases $name.spice]] \n
+    }
+    write_file [file join $work spice haucia.spice] $chip
+    write_file [file join $work spice core.spice] ""
+    write_file [file join $work .spiceinit] "set num_threads=1\nset numdgt=10\nset ngbehavior=hsa\n"
+
+    set deck [split [read_file [file join $::root benches $bench.sp]] \n]
+    set header [list [lindex $deck 0] ".temp 27" ".param vdd=1.8 vexc=1.9 vref=0.5"]
+    if {$models ne ""} {
+        lappend header ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $models"
+    }
+    dict for {name value} $params {
+        lappend header ".param $name=$value"
+    }
+    write_file [file join $work run.sp] [join [concat $header [lrange $deck 1 end]] \n]
+
+    # a failed measure makes ngspice exit non-zero; the figures it printed still count
+    catch {exec sh -c "cd [list $work] && ngspice -b run.sp 2>&1"} log
+    # signoff voids a run on any ngspice error, so a clean case must have none
+    if {!$errors && [regexp -line {^.*[Ee]rror.*$} $log line]} {
+        error "ngspice reported: $line"
+    }
+    set result [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+proc near {value expected tolerance} {
+    expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}
+}
+
+proc figure {result name} {
+    if {[dict exists $result $name]} {
+        return [dict get $result $name]
+    }
+    return missing
+}
+
+set gain_case {gain 40 cm_gain 0.004 pole 3meg input_r 1}
+
+test bw-known {a 3 MHz pole reads as 3 MHz} -body {
+    near [figure [figures bw standin_gain $gain_case] f3db_mhz] 3.0 0.03
+} -result 1
+
+test bw-no-crossing {a response that never falls 3 dB gives no figure} -body {
+    figure [figures bw standin_gain [dict replace $gain_case pole 50g] "" 1] f3db_mhz
+} -match regexp -result {^(missing|[^0-9-].*)$}
+
+test cmrr-known {a common-mode gain of 0.004 against 40 reads as 80 dB} -body {
+    near [figure [figures cmrr standin_gain $gain_case] cmrr_db] 80.0 0.1
+} -result 1
+
+test cmrr-sign {a common-mode gain of -0.004 reads as 80 dB too} -body {
+    near [figure [figures cmrr standin_gain [dict replace $gain_case cm_gain -0.004]] cmrr_db] 80.0 0.1
+} -result 1
+
+test cmrr-clipped {a step gain outside 36 to 44 gives no figure} -body {
+    figure [figures cmrr standin_gain [dict replace $gain_case gain 30] "" 1] cmrr_db
+} -result missing
+
+test noise-known {a 10 kohm input resistor reads as 1.287 uVrms over 10 Hz to 10 kHz} -body {
+    near [figure [figures noise standin_gain [dict replace $gain_case input_r 10k]] vn_uvrms] 1.287 0.01
+} -result 1
+
+test thd-known {a square-law term at 1% of the fundamental reads as -40 dB} -body {
+    near [figure [figures thd standin_thd {gain 40 square 80}] thd_db] -40.0 0.2
+} -result 1
+
+test thd-double {twice the square-law term reads 6 dB higher} -body {
+    near [figure [figures thd standin_thd {gain 40 square 160}] thd_db] -33.98 0.2
+} -result 1
+
+set stab_case {dm_p2 10meg cm_p2 20meg bufp_p2 40meg bufn_p2 20meg iref_p2 5meg}
+
+test stab-known {margins of known two-pole loops, differential and buffer N the worse} -body {
+    set result [figures stab standin_stab $stab_case]
+    list [near [figure $result conv_pm_deg] 51.90 0.5] [near [figure $result buf_pm_deg] 65.59 0.5] \
+        [near [figure $result iref_pm_deg] 38.76 0.5] [near [figure $result conv_loop_db] 60.0 0.1]
+} -result {1 1 1 1}
+
+test stab-swapped {margins with common mode and buffer P the worse} -body {
+    set result [figures stab standin_stab {dm_p2 20meg cm_p2 10meg bufp_p2 20meg bufn_p2 40meg iref_p2 60meg}]
+    list [near [figure $result conv_pm_deg] 51.90 0.5] [near [figure $result buf_pm_deg] 65.59 0.5] \
+        [near [figure $result iref_pm_deg] 80.72 0.5]
+} -result {1 1 1}
+
+set wake_case {tau_mid 0.5u tau_top 0.4u idd_on 266u idd_off 300n}
+
+test wake-mid-worse {settling of 0.5 us at mid codes leaves 1.0 mV at 3 us} -body {
+    set result [figures wake standin_wake $wake_case]
+    list [near [figure $result settle_mv] 1.0 0.03] [near [figure $result out_v] 0.400 0.0005] \
+        [near [figure $result idd_on_ua] 266 0.5]
+} -result {1 1 1}
+
+test wake-top-worse {the same error from the run at the top codes} -body {
+    near [figure [figures wake standin_wake [dict replace $wake_case tau_mid 0.4u tau_top 0.5u]] settle_mv] 1.0 0.03
+} -result 1
+
+test sleep-known {300 nA disabled reads as 300 nA} -body {
+    near [figure [figures sleep standin_wake $wake_case] idd_off_na] 300 2
+} -result 1
+
+test trimrange-known {ladder of 103 + code units and a 0.4 mV step} -body {
+    set result [figures trimrange standin_trimrange {}]
+    list [near [figure $result gain_low_pct] -13.445 0.01] [near [figure $result gain_high_pct] 12.605 0.01] \
+        [near [figure $result offset_low_mv] -12.4 0.01] [near [figure $result offset_high_mv] 12.8 0.01]
+} -result {1 1 1 1}
+
+set start_case {ib_running 10u ib_ramp 10u ib_edge 9.7u ib_pulse 10.2u ib_late 9.9u
+    kick_ramp 0.02u kick_edge 0.06u kick_pulse 0.01u kick_late 0.03u}
+
+test start-known {starts at 1.0, 0.97, 1.02 and 0.99 of IB give 0.97, and a 0.6% start-up share} -body {
+    set result [figures start standin_start $start_case tt]
+    list [near [figure $result ib_ratio] 0.97 0.001] [near [figure $result release_pct] 0.6 0.01]
+} -result {1 1}
+
+test start-high-worse {a start at 1.04 is farther from 1 than one at 0.97} -body {
+    set result [figures start standin_start [dict replace $start_case ib_late 10.4u kick_ramp 0.08u] tt]
+    list [near [figure $result ib_ratio] 1.04 0.001] [near [figure $result release_pct] 0.8 0.01]
+} -result {1 1}
+
+test start-dead {a start that ends at 0.3 of IB still prints its ratio} -body {
+    near [figure [figures start standin_start [dict replace $start_case ib_edge 3u] tt 1] ib_ratio] 0.3 0.001
+} -result 1
+
+test start-not-running {a running IB of 2 uA gives no figure} -body {
+    set result [figures start standin_start [dict replace $start_case ib_running 2u] tt 1]
+    list [figure $result ib_ratio] [figure $result release_pct]
+} -result {missing missing}
+
+# held figures of the trim bench
+proc reading {input outp outn} {
+    dict create input $input outp $outp outn $outn gain 16 offset 32
+}
+
+test held-known {gain 40 and +1 mV from zero and both full-scale readings} -body {
+    set result [trimbench::held [list [reading 0 0.42 0.38] [reading 0.01 0.62 0.18] [reading -0.01 0.22 0.58]]]
+    format {%.4f %.4f} [dict get $result gain] [expr {[dict get $result offset] * 1e3}]
+} -result {40.0000 1.0000}
+
+test held-negative {gain 41 and -0.5 mV} -body {
+    set result [trimbench::held [list [reading 0 0.38975 0.41025] [reading 0.01 0.59475 0.20525] [reading -0.01 0.18475 0.61525]]]
+    format {%.4f %.4f} [dict get $result gain] [expr {[dict get $result offset] * 1e3}]
+} -result {41.0000 -0.5000}
+
+test held-swapped {full-scale readings given with swapped signs give a negative gain and are refused} -body {
+    trimbench::held [list [reading 0 0.42 0.38] [reading -0.01 0.62 0.18] [reading 0.01 0.22 0.58]]
+} -returnCodes error -match glob -result {held gain * is not positive}
+
+test log-known {three readings are read from an ngspice log} -body {
+    set log "noise\nreading input=0 outp=0.42 outn=0.38\nreading input=0.01 outp=0.62 outn=0.18\nreading input=-0.01 outp=0.22 outn=0.58\n"
+    llength [trimbench::readings $log {16 32}]
+} -result 3
+
+test log-missing {a log with two readings is refused} -body {
+    trimbench::readings "reading input=0 outp=0.42 outn=0.38\nreading input=0.01 outp=0.62 outn=0.18\n" {16 32}
+} -returnCodes error -result {expected 3 readings, found 2}
+
+test log-garbled {a reading with an unreadable value is refused} -body {
+    trimbench::readings "reading input=0 outp=nan outn=0.38\n" {16 32}
+} -returnCodes error -match glob -result {cannot read*}
+
+file delete -force $scratch
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "benches: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
