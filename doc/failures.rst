@@ -26,3 +26,63 @@ M10 gate line out of reach
 
 Start bench operating point in the zero-current state
    With an undriven output node the operating point failed and the fallback transient operating point settled in the zero-current state of the beta multiplier (IB near 1e-27 A). The start bench checks that its running IB lies between 5 and 20 uA and stops otherwise.
+
+Conveyor and ladder
+-------------------
+
+Node named null
+   The Miller node of the conveyor was first called ``null``. ngspice keeps a net of that name global instead of making it local to each subcircuit instance, so the Miller nodes of both conveyors were one net. The M9 stage gain fell to 0.7 and the core loop gain to 39 dB. The node is now called ``miller``, and the nulling node of the buffer, which had the same name, ``nulling``.
+
+Error amplifier loads of pfet_01v8
+   Their 1.2 to 1.3 V source-to-gate drop left the amplifier output below the M2 drain at the slow corner. The mirror loads and M9 are pfet_01v8_lvt.
+
+Cascode gates on Y
+   With the M3 and M4 gates tied to Y, M2 was left with 0.13 V drain-source against 0.15 V needed, and the first stage gave 35 dB. A fixed gate voltage has no working window at 1.6 V with Y at 1.0 V. A shift branch now holds the cascode gates about 0.2 V above the tail node.
+
+Miller capacitor from X to the amplifier output
+   With M9 as an inverting PMOS stage, a capacitor from X to the error amplifier output closes a positive loop, and the X loop kept three high-impedance poles with no phase margin. The loop is now compensated by a MIM capacitor with a nulling resistor across M7 (gate to X) and a lead-lag network at the amplifier output.
+
+Lead-lag capacitor returned to VDDA
+   The lead-lag capacitor had to swing 0.75 V with 10 uA at start-up, about 500 ns. It now returns to the mirror node, which sits at the amplifier output level.
+
+Trim DAC and buffer
+-------------------
+
+Pedestal diode above an NMOS follower
+   A diode-connected pedestal device in the drain of the NMOS that forces VREF across RREF leaves PPED at 0.30 V at the slow corner, below VREF. The reference amplifier now drives PPED, and the pedestal device feeds RREF under the PBC cascode.
+
+Reference amplifier output swing
+   A five-transistor amplifier could not reach the NMOS gate (1.13 V), nor later PPED at the fast corner. It was replaced by a current-mirror amplifier whose output reaches near both rails.
+
+Reference amplifier input pair
+   A pfet_01v8 input pair at 0.5 V put the tail node at 1.58 V at tt, with no room left at the slow corner. The pair is pfet_01v8_lvt.
+
+Slow amplifier bias line
+   The tail bias line of W = 2 um, L = 4 um PMOS units took 1.8 us to charge from its 0.625 uA stack. The units are now W = 1 um, L = 2 um.
+
+Slew helpers on PPED
+   Slew helpers fired before the amplifier tail existed, drove IREF to about 80 uA and left the amplifier stuck near balance. They were removed.
+
+Doubled amplifier output copies
+   Doubling the output copies to speed slewing cut the reference loop phase margin to 42 degrees at the slow corner. The copies are single again.
+
+Buffer pair in triode
+   At the fast corner with 0.12 V at the input the buffer pair ran in triode (18 dB of gain, 13 mV of error), because its source-to-gate drop was below the load's gate voltage. Wide lvt loads in weak inversion and a pair W/L of 7 leave 43 dB and 0.8 mV there.
+
+Buffer output stage density
+   An output stage at a higher current density than the mirror load raised the first-stage output node and gave 25 mV of error at the fast corner. The output stage is now six repeats of the load unit.
+
+Integration
+-----------
+
+Beta multiplier resistor miscounted
+   When the unit strings in the bias block were replaced by single res_high_po_0p35 devices, the beta multiplier resistor was first sized for 15 units instead of 13. IB fell from 9.8 to 7.85 uA at tt. The resistor is 8.7 kohm (L = 7.75 um).
+
+Trim bench saw one cell only
+   The command bench named one cell, so its netlist held the conveyor alone and every simulation stopped on the missing bias. The bench now names all five leaf blocks.
+
+Error in a THD print
+   The THD deck printed an indexed vector directly, which ngspice rejects, and sign-off voids a run on any ngspice error. The bench tests passed because they only read the figure. The deck now copies the value first, and the bench tests fail on any ngspice error.
+
+Wake settling at the top codes
+   The first whole run gave 266 mV of error 3 us after enable at tt, gain 31 and offset 63. The reference amplifier slews PPED down from near VDDA for about 2 us, and only then does the unit gate line of the DAC start to charge.

@@ -181,6 +181,16 @@ test held-swapped {full-scale readings given with swapped signs give a negative 
     trimbench::held [list [reading 0 0.42 0.38] [reading -0.01 0.62 0.18] [reading 0.01 0.22 0.58]]
 } -returnCodes error -match glob -result {held gain * is not positive}
 
+test pass-opposing-negative {a positive offset is trimmed from the negative full-scale reading} -body {
+    set result [trimbench::pass [list [reading 0 0.526 0.274] [reading 0.01 0.736 0.064] [reading -0.01 0.316 0.484]]]
+    list [dict get $result gain] [dict get $result offset]
+} -result {10 47}
+
+test pass-opposing-positive {a negative offset is trimmed from the positive full-scale reading} -body {
+    set result [trimbench::pass [list [reading 0 0.286 0.514] [reading 0.01 0.476 0.324] [reading -0.01 0.096 0.704]]]
+    list [dict get $result gain] [dict get $result offset]
+} -result {22 17}
+
 test log-known {three readings are read from an ngspice log} -body {
     set log "noise\nreading input=0 outp=0.42 outn=0.38\nreading input=0.01 outp=0.62 outn=0.18\nreading input=-0.01 outp=0.22 outn=0.58\n"
     llength [trimbench::readings $log {16 32}]
