@@ -85,4 +85,16 @@ Error in a THD print
    The THD deck printed an indexed vector directly, which ngspice rejects, and sign-off voids a run on any ngspice error. The bench tests passed because they only read the figure. The deck now copies the value first, and the bench tests fail on any ngspice error.
 
 Wake settling at the top codes
-   The first whole run gave 266 mV of error 3 us after enable at tt, gain 31 and offset 63. The reference amplifier slews PPED down from near VDDA for about 2 us, and only then does the unit gate line of the DAC start to charge.
+   The first whole run gave 266 mV of error 3 us after enable at tt, gain 31 and offset 63 (703 mV at the slow corner). The reference amplifier slewed PPED down from near VDDA for about 2 us, and only then did the unit gate line of the DAC (about 11 pF) start to charge from its 3.9 uA copy. A start-up timer in the DAC, cleared while NCAS is low, now ties PPED to PB and precharges the unit line from a bank of replica diodes for about 300 ns. The unit reference takes a full IPED copy into 82 diode units, so the unit line settles with a time constant near 200 ns.
+
+Unit line tied to NB
+   The first precharge tied the unit line to NB. Charging 11 pF from NB pulled NB down to 0.33 V, the bias took about 1 us to recover, and the slow corner still showed 93 mV. The unit line is now precharged from its own bank of replica diodes fed by PB copies.
+
+Release tied to the amplifier balance
+   The start-up ties were first released once the amplifier saw rref_top within about 50 mV of VREF. With PPED tied to PB, rref_top only reaches IB times RREF, 0.43 V at the slow corner with high resistors, so the detector sat at its threshold and the slow corner gave 55 to 60 mV. The release now comes from the timer.
+
+Slow corner without its resistor corner
+   A diagnostic deck with the plain ss models missed the high resistor and capacitor corners that the slow corner uses, and showed 0.56 mV where the wake bench showed 55 mV. Diagnostic decks now take the same model files as the bench.
+
+Offset step after a new unit reference
+   One IPED copy into 78 diode units raised Iu by about 4%, because a single device does not copy like two in series. The reference has 82 diode units, which brings the offset range back to -12.39 and +12.79 mV at tt.

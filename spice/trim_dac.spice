@@ -73,6 +73,14 @@ xthird middle2 NB middle3 VSS dac_stack2
 xfourth middle3 NB S VSS dac_stack2
 .ends dac_stack8
 
+* replica diodes for the unit precharge
+.subckt dac_replica4 D VSS
+xfirst D D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 13 1/3 unit squares, within 4 mv of the unit line
+xsecond D D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xthird D D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfourth D D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends dac_replica4
+
 .subckt trim_dac VREF O0 O1 O2 O3 O4 O5 ZSP ZSN PPED VDDA VSS NB PB NCAS PBC
 
 * amplifier bias, sixteen nb units in series for ib/16
@@ -108,14 +116,14 @@ xrref8 rref5 rref6 VSS dac_rstring8
 xrref2 rref6 rref7 VSS dac_rstring2
 xrref1 rref7 VSS VSS sky130_fd_pr__res_high_po_1p41 l=1.69
 
-* unit reference, 39 units set Iu near 100 na from a 3.9 ua copy
-xcopyupper unitcopy1 PPED VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ two pedestal units in series
-xcopylower unitcopy2 PPED unitcopy1 VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcopycascode unit PBC unitcopy2 VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdiode32 unit unit NCAS VSS dac_units32
-xdiode4 unit unit NCAS VSS dac_units4
+* unit reference, 82 units set Iu near 100 na from one IPED copy
+* The diode share is this large to bring the unit line time constant near 200 ns.
+xcopy unitcopy PPED VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same as the pedestal unit
+xcopycascode unit PBC unitcopy VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode32a unit unit NCAS VSS dac_units32
+xdiode32b unit unit NCAS VSS dac_units32
+xdiode16 unit unit NCAS VSS dac_units16
 xdiode2 unit unit NCAS VSS dac_units2
-xdiode1 unit unit NCAS VSS dac_unit
 
 * binary bits
 xsteer0 O0 bit0 ZSP ZSN VDDA VSS dac_steer
@@ -134,6 +142,43 @@ xsinks5 bit5 unit NCAS VSS dac_units32
 * standing unit on ZSN, through a switch that matches the bit switches
 xstanding ZSN VDDA standing VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinks6 standing unit NCAS VSS dac_unit
+
+* start-up timer
+* While NCAS is low the timer is cleared, then a PB copy charges the capacitor for about 300 ns.
+xsensehold sense VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ about 250 ff, sets the tie time
+xtimer sense PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ib/16, no current once sense is at vdda
+xrearmp rearm NCAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, ncas near 1 v leaves it barely on
+xrearmn rearm NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclear sense rearm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstartp start sense VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, little crowbar on the slow edge
+xstartn start sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pedestal tie
+* PB is within 60 mV of the final PPED at every corner, so the amplifier only trims the rest.
+xtiepedn PPED start PB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small charge on release
+xtiepedp PPED sense PB VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* unit line precharge, 60 ua from PB into 44 replica diodes
+xfeed1 feed PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ pb unit, 10 ua
+xfeed2 feed PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfeed3 feed PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfeed4 feed PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfeed5 feed PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfeed6 feed PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfeedswitch replica sense feed VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ below the copies, keeps their vsg
+xreplica1 replica VSS dac_replica4
+xreplica2 replica VSS dac_replica4
+xreplica3 replica VSS dac_replica4
+xreplica4 replica VSS dac_replica4
+xreplica5 replica VSS dac_replica4
+xreplica6 replica VSS dac_replica4
+xreplica7 replica VSS dac_replica4
+xreplica8 replica VSS dac_replica4
+xreplica9 replica VSS dac_replica4
+xreplica10 replica VSS dac_replica4
+xreplica11 replica VSS dac_replica4
+* The tie is an nmos only, so its gate sits 0.7 V under its source once released and leaks nothing into the unit line.
+xtieunit unit start replica VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, 12 pf in about 10 ns
 
 CwUNIT unit VSS 40f
 
