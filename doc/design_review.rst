@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and reviewed again later against the specification. Each finding below was worked as a concrete case through the plan. The table keeps the failing case, its severity, the fix and the run that covers it. Where no run covers a finding yet, the pending item that keeps it open is named.
+The plan was reviewed before design work by reviewers who had no part in it, and reviewed again later against the specification. Each finding below was worked as a concrete case through the plan. The table keeps the failing case, its severity, the fix and the run that covers it. Where no run covers a finding yet, the pending item that keeps it open is named. Figures are from the schematic, from the whole sign-off run of the circuits of commit 0b99cd6, except where a block's own run during design is named.
 
 First review
 ------------
@@ -19,22 +19,22 @@ First review
      - Balanced bridge at tt. In common mode X is loaded only by the Ia source and the M5 cascode, so the X loop gains a second integrator and crosses unity with no phase left.
      - fatal
      - The X loop is compensated for an open X node: a MIM Miller capacitor with a nulling resistor across M7, and a lead-lag network at the error amplifier output.
-     - stab bench, both modes, row conveyor_pm
+     - stab bench, both modes, row conveyor_pm (worst 52.7 degrees, slow)
    * - R2
      - Gain code 31 against 16 with 240 ohm of switches gives +11.8%, short of +12%.
      - serious
      - The ladder is built from one unit resistor (RX 6 units, base 103, segments 1 to 16 units), and the four switches closed at code 16 stay below 150 ohm.
-     - trimrange bench, rows gain_trim_low and gain_trim_high
+     - trimrange bench, rows gain_trim_low and gain_trim_high (-13.43% and +12.54%); the four code-16 switches measured 48 to 72 ohm in the ladder's own runs
    * - R3
      - Gain held from 27 C to 105 C. The contact heads of res_high_po have no temperature coefficient and weigh 7.5% of RX but 0.75% of RZ.
      - serious
      - RX, every RZ part and RREF are strings of one unit device of a single width and length.
-     - trim bench at every corner, row gain
+     - trim bench at every corner, row gain (worst -0.17%, fast)
    * - R4
      - Gain held across corners with an X loop gain of 55 dB. The RX current error of 2/T changes by 0.18% from 27 C to the fast corner.
      - serious
      - Differential X loop gain of at least 66 dB at every corner, with M9 as a gain stage.
-     - trim bench, row gain; the stab bench prints conv_loop_db
+     - trim bench, row gain; the stab bench prints conv_loop_db (73 dB at tt; the conveyor's own runs gave 67.4 dB at ff and 105 C, the lowest)
    * - R5
      - Gain held at the temperature ends. A plain PMOS fold source of about 1 Mohm beside M10 takes 0.85% of the signal current.
      - serious
@@ -44,7 +44,7 @@ First review
      - Wake at gain code 31, slow corner, full scale. Z reaches 0.62 V where the buffer's input range ends near 0.63 V.
      - serious
      - The buffer's pfet_01v8_lvt input pair has its nwell tied to its common source.
-     - wake bench, second run at gain 31 and offset 63, rows settle and function
+     - wake bench, second run at gain 31 and offset 63, rows settle and function; the buffer's own runs reach 0.80 V at the slow corner with 4.8 MHz of unity gain against 5 MHz planned
    * - R7
      - Trim readings at mid codes with an untrimmed offset above +2.5 mV. A full-scale reading clips one output, and at +8 mV the gain is set 8% high.
      - serious
@@ -59,17 +59,17 @@ First review
      - A ratio of two starts through the same start-up branch passes a branch that never lets go, or a multiplier that never starts.
      - serious
      - Four starts, the worst IB ratio, and a row holding the start-up branch below 1% of IB.
-     - start bench, rows startup and startup_release, planted fault startup_open
+     - start bench, rows startup and startup_release, planted fault startup_open, which the faults check catches
    * - R10
      - CMRR under mismatch with kit resistors in the bridge reads about 50 dB whatever the amplifier does, and clipped outputs read as infinite CMRR.
      - serious
      - The bridge is plain resistors. CMRR is referred to the input difference at the pins, and no figure is printed when the step gain lies outside 36 to 44.
-     - cmrr bench, row cmrr; bench test cmrr-clipped
+     - cmrr bench, row cmrr (worst 71.7 dB, slow); bench test cmrr-clipped
    * - R11
      - Trim near code 32 under mismatch. Units of 100 nA in weak inversion give a 0.15 mV sigma step error at the major carry.
      - serious
      - DAC units in strong inversion, sized for sigma below 1%, and a second trim pass.
-     - trim bench under mismatch, row offset
+     - trim bench under mismatch, row offset (worst -0.55 mV, slow); unit sigma 0.89% in the DAC's own 300-instance run at tt
 
 Second review
 -------------
@@ -92,9 +92,9 @@ Second review
      - A repeat conversion at -40 C after 20 us off. PB has drifted toward VDDA, so the PMOS sources start late and the output misses 0.8 mV at 3 us while every row passes.
      - serious
      - The wake bench re-enables after 2 us and after 20 us off, each following a full conversion, and settle_mv takes the worst error of every enable.
-     - wake bench, row settle
+     - wake bench, row settle (worst 0.0036 mV, slow)
    * - S3
      - Mismatch between M7 and M8 near weak inversion shifts the trimmed gain by about 0.3% per sigma when cold, while the gain row runs without mismatch.
      - serious
      - A project row holds the trimmed gain within 1% over 20 mismatch samples at each corner.
-     - trim bench under mismatch, project row gain_mismatch
+     - trim bench under mismatch, project row gain_mismatch, met with no margin (-0.999% at slow). M5 to M8 keep W = 20 um, L = 1 um. A larger M7 and M8 in stronger inversion would match better but, by estimate only, cost 6 to 9 dB of X loop gain, which the fast corner (67.4 dB) cannot spare under R4. This was not simulated, and the sizes are open.
