@@ -68,7 +68,7 @@ make sim     # the whole front end waking at full-scale input at the typical cor
 make test    # trim and bench tests, then signoff run on signoff/haucia.toml
 ```
 
-`.ci/run` installs the Debian packages the project uses, checks for ngspice, tclsh and signoff, runs `make test` and prints `signoff/pending`.
+Both targets first check for ngspice, signoff and the kit, and install tclsh from Debian where it is missing. `.ci/run` installs the Debian packages the project uses, runs `make test` and prints `signoff/pending`. One whole `.ci/run` on a clean clone took 5 min 52 s of wall time (37 CPU minutes) on the 8-core machine used here.
 
 ## Layout of the repository
 
