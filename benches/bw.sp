@@ -10,12 +10,28 @@ ven en_pin 0 {vdd}
 vexc_src exc 0 {vexc}
 
 .control
-ac dec 40 1k 1g
-let gain = mag(v(outp) - v(outn))
-let target = gain[0] / sqrt(2)
-meas ac f3db when gain=target fall=1
-let f3db_mhz = f3db / 1e6
+* code 31 has the largest RZ and so the lowest Z pole
+let worst = 1e12
+foreach code 0 16 31
+  alterparam gcode=$code
+  reset
+  ac dec 40 1k 1g
+  let gain = mag(v(outp) - v(outn))
+  let target = gain[0] / sqrt(2)
+  let f3db = -1
+  meas ac f3db when gain=target fall=1
+  if f3db < 0
+    echo "error: no -3 dB crossing at gain code $code"
+    quit 1
+  end
+  echo "gain code $code: $&f3db Hz"
+  if f3db < worst
+    let worst = f3db
+  end
+end
+let f3db_mhz = worst / 1e6
 echo "f3db_mhz = $&f3db_mhz"
+quit 0
 .endc
 
 .end

@@ -70,10 +70,18 @@ proc figure {result name} {
     return missing
 }
 
-set gain_case {gain 40 cm_gain 0.004 pole 3meg input_r 1}
+set gain_case {gain 40 cm_gain 0.004 pole 3meg input_r 1 slow_0 1 slow_31 1}
 
 test bw-known {a 3 MHz pole reads as 3 MHz} -body {
     near [figure [figures bw standin_gain $gain_case] f3db_mhz] 3.0 0.03
+} -result 1
+
+test bw-code31-worse {a pole 1.5 times lower at gain code 31 reads as 2 MHz} -body {
+    near [figure [figures bw standin_gain [dict replace $gain_case slow_31 1.5]] f3db_mhz] 2.0 0.02
+} -result 1
+
+test bw-code0-worse {a pole 1.5 times lower at gain code 0 reads as 2 MHz} -body {
+    near [figure [figures bw standin_gain [dict replace $gain_case slow_0 1.5]] f3db_mhz] 2.0 0.02
 } -result 1
 
 test bw-no-crossing {a response that never falls 3 dB gives no figure} -body {
