@@ -1,25 +1,58 @@
 SIGNOFF ?= signoff
-CONFIG := signoff/haucia.toml
+PYTHON_EXE ?= python3
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS := signoff/haucia.toml signoff/core.toml
+CROSSINGS := slow_high_supply fast_low_supply slow_low_passives fast_high_passives
+CROSSING_BENCHES := start stab trimrange wake
 
-.PHONY: sim test unit signoff tools clean
+.PHONY: sim test unit layout signoff crossings plots tools clean
 
 # whole front end waking at full-scale input, typical corner
-sim: tools
-	$(SIGNOFF) sim $(CONFIG) wake --corner tt
+sim: tools layout
+	$(SIGNOFF) sim signoff/haucia.toml wake --corner tt
 
-test: tools unit signoff
+test: tools unit layout signoff
 
 unit:
 	tclsh tests/trim.test
 	tclsh tests/benches.test
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# the drawn core, built from its script; never committed
+layout: build/layout/core.gds
 
-# tclsh comes from Debian; ngspice, signoff and the kit come with the machine
+build/layout/core.gds: layout/core.tcl layout/conveyor.tcl layout/resistors.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/core.tcl </dev/null >magic.log 2>&1 \
+		|| { tail -n 20 magic.log >&2; exit 1; }
+	test -s $@
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: tools layout
+	mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			echo "== $$bench at $$corner"; \
+			$(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner \
+				>build/crossings/$$bench.$$corner.log 2>&1; \
+			echo "exit $$?" >>build/crossings/$$bench.$$corner.log; \
+			grep -E '^(row|$$bench )|^exit' build/crossings/$$bench.$$corner.log; \
+		done; \
+	done
+
+# committed pictures, made from the built layout
+plots: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
+
+# tclsh comes from Debian; ngspice, magic, signoff and the kit come with the machine
 tools:
 	@command -v tclsh >/dev/null || { apt-get update -qq && apt-get install -y -qq tcl; }
-	@for tool in tclsh ngspice $(SIGNOFF); do \
+	@for tool in tclsh ngspice magic $(SIGNOFF); do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT does not hold sky130A" >&2; exit 1; }

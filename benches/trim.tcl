@@ -7,6 +7,14 @@ namespace eval trimbench {
     variable fullscale 0.010
 }
 
+# whether a netlist file defines a subcircuit
+proc trimbench::defines {path name} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s" $text
+}
+
 # zero, positive and negative full-scale readings at one set of codes
 proc trimbench::deck {root codes at_trim} {
     variable fullscale
@@ -14,10 +22,13 @@ proc trimbench::deck {root codes at_trim} {
     set half [expr {$fullscale / 2}]
     set lines [list "haucia trim readings" \
         ".include $::env(SIGNOFF_HEADER)" \
-        ".include $::env(SIGNOFF_NETLIST)" \
-        ".include [file join $root spice core.spice]" \
-        ".include [file join $root spice haucia.spice]" \
-        ".include [file join $root benches fixture.spice]"]
+        ".include $::env(SIGNOFF_NETLIST)"]
+    # a drawn core comes in the netlist itself, extracted
+    if {![defines $::env(SIGNOFF_NETLIST) core]} {
+        lappend lines ".include [file join $root spice core.spice]"
+    }
+    lappend lines ".include [file join $root spice haucia.spice]" \
+        ".include [file join $root benches fixture.spice]"
     if {$at_trim} {
         # production readings: 27 C, nominal supply and excitation
         lappend lines ".temp 27" ".param vdd=1.8" ".param vexc=1.9"

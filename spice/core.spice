@@ -16,12 +16,4 @@ XRX6 rx5 xn VSS sky130_fd_pr__res_high_po_1p41 l=1.69
 xladderp ZP VDDA VSS G0 G1 G2 G3 G4 rz_ladder
 xladdern ZN VDDA VSS G0 G1 G2 G3 G4 rz_ladder
 
-* wire loads
-CwXP xp VSS 20f
-CwXN xn VSS 20f
-CwZSP ZSP VSS 10f
-CwZSN ZSN VSS 10f
-CwZP ZP VSS 15f
-CwZN ZN VSS 15f
-
 .ends core

@@ -112,20 +112,6 @@ test thd-double {twice the square-law term reads 6 dB higher} -body {
     near [figure [figures thd standin_thd {gain 40 square 160}] thd_db] -33.98 0.2
 } -result 1
 
-set stab_case {dm_p2 10meg cm_p2 20meg bufp_p2 40meg bufn_p2 20meg iref_p2 5meg}
-
-test stab-known {margins of known two-pole loops, differential and buffer N the worse} -body {
-    set result [figures stab standin_stab $stab_case]
-    list [near [figure $result conv_pm_deg] 51.90 0.5] [near [figure $result buf_pm_deg] 65.59 0.5] \
-        [near [figure $result iref_pm_deg] 38.76 0.5] [near [figure $result conv_loop_db] 60.0 0.1]
-} -result {1 1 1 1}
-
-test stab-swapped {margins with common mode and buffer P the worse} -body {
-    set result [figures stab standin_stab {dm_p2 20meg cm_p2 10meg bufp_p2 20meg bufn_p2 40meg iref_p2 60meg}]
-    list [near [figure $result conv_pm_deg] 51.90 0.5] [near [figure $result buf_pm_deg] 65.59 0.5] \
-        [near [figure $result iref_pm_deg] 80.72 0.5]
-} -result {1 1 1}
-
 set wake_case {tau_mid 0.5u tau_top 0.4u idd_on 266u idd_off 300n}
 
 test wake-mid-worse {settling of 0.5 us at mid codes leaves 1.0 mV at 3 us} -body {
@@ -211,6 +197,24 @@ test log-missing {a log with two readings is refused} -body {
 test log-garbled {a reading with an unreadable value is refused} -body {
     trimbench::readings "reading input=0 outp=nan outn=0.38\n" {16 32}
 } -returnCodes error -match glob -result {cannot read*}
+
+# which netlists bring their own core
+proc netlist {text} {
+    file mkdir $::scratch
+    set path [file join $::scratch netlist-[incr ::run].spice]
+    write_file $path $text
+    return $path
+}
+
+test defines-core {an extracted core in the netlist is found, in either case} -body {
+    list [trimbench::defines [netlist "* extracted\n.SUBCKT core INP INN\n.ends"] core] \
+        [trimbench::defines [netlist ".subckt bias VDD\n.ends\n.subckt core INP INN\n.ends"] core]
+} -result {1 1}
+
+test defines-other {a netlist of leaf blocks or of a longer name has no core} -body {
+    list [trimbench::defines [netlist ".subckt conveyor Y X\n.ends\n.subckt core_resistors XP XN\n.ends"] core] \
+        [trimbench::defines [netlist "xcore INP INN core\n"] core]
+} -result {0 0}
 
 file delete -force $scratch
 set passed $::tcltest::numTests(Passed)

@@ -1,0 +1,463 @@
+# resistor array of the core with the ladders' switches, drawn as the cell core_resistors
+#
+# Matching: RX sits in a band at the centre of the array, between two blocks of four
+# rows. In the upper block ladder P takes the even columns and ladder N the odd ones,
+# in the lower block the other way round, so every row reads P N P N and the blocks
+# form a checkerboard. Each ladder leaves one spare unit at its Z end and one at its
+# VSS end, placed point-symmetrically about the centre, so RX, P and N share one
+# centroid. Ladder N and its switches are the mirror image of ladder P and its switches.
+# Spares, edge columns and the two units beside RX are dummies tied to VSS.
+
+namespace eval resistors {
+    variable grid 0.005
+    variable across 1.89
+    variable along 6.37
+    variable side 1
+    variable made
+    variable pins {}
+    variable levels {-33.6 -34.4 -35.2 -36.0 -36.8}
+    variable rows {switch -46.49 balance -57.055 pullup -60.255 pulldown -65.735}
+}
+
+proc resistors::snap {value} {
+    variable grid
+    expr {round($value / $grid) * $grid}
+}
+
+# rectangle in um, mirrored about the axis while side is -1
+proc resistors::rect {layer x1 y1 x2 y2} {
+    variable side
+    if {$side < 0} {
+        lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2
+    }
+    set corners {}
+    foreach value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+            [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
+        lappend corners [format %.3fum [snap $value]]
+    }
+    box {*}$corners
+    paint $layer
+}
+
+proc resistors::square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc resistors::via1 {x y} {
+    square metal1 $x $y 0.16
+    square metal2 $x $y 0.16
+    square via1 $x $y 0.13
+}
+
+proc resistors::via2 {x y} {
+    square metal2 $x $y 0.24
+    square metal3 $x $y 0.24
+    square via2 $x $y 0.14
+}
+
+proc resistors::mcon {x y} {
+    square locali $x $y 0.17
+    square metal1 $x $y 0.19
+    square mcon $x $y 0.13
+}
+
+proc resistors::vertical {layer x y1 y2} {
+    rect $layer [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+}
+
+proc resistors::horizontal {layer y x1 x2} {
+    rect $layer $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
+# generated device with its origin at x y, each kind generated once
+proc resistors::place {generator name x y parameters} {
+    variable made
+    variable side
+    set key [list $generator {*}$parameters]
+    if {![info exists made($key)]} {
+        box 0um 0um 0um 0um
+        magic::gencell sky130::$generator first$name {*}$parameters
+        select cell first$name
+        set made($key) [instance list celldef]
+        delete
+        select clear
+    }
+    set ox [format %.3fum [snap [expr {$side * $x}]]]
+    set oy [format %.3fum [snap $y]]
+    getcell $made($key) child 0 0 parent $ox $oy
+    identify $name
+    select clear
+}
+
+proc resistors::column {c} {
+    variable across
+    expr {($c - 16.5) * $across}
+}
+
+# centre of a unit in row r of the upper or lower block, rows counted upward
+proc resistors::row {block r} {
+    variable along
+    if {$block eq "upper"} {
+        expr {8.625 + $r * $along}
+    } else {
+        expr {-8.625 - (3 - $r) * $along}
+    }
+}
+
+# edge of the block next to a zone, and the direction into the zone
+proc resistors::zone {name} {
+    switch $name {
+        top { list 30.66 1 }
+        upper { list 5.7 -1 }
+        lower { list -5.7 1 }
+        bottom { list -30.66 -1 }
+    }
+}
+
+# ladder P takes the inner track in the top and lower zones, ladder N in the others
+proc resistors::track {name ladder} {
+    lassign [zone $name] edge direction
+    if {($name in {top lower}) == ($ladder eq "p")} {
+        expr {$edge + $direction * 1.0}
+    } else {
+        expr {$edge + $direction * 1.7}
+    }
+}
+
+proc resistors::stub {c name ladder} {
+    lassign [zone $name] edge direction
+    set x [column $c]
+    set y [track $name $ladder]
+    vertical metal1 $x [expr {$edge - $direction * 0.2}] [expr {$y + $direction * 0.2}]
+    via1 $x $y
+}
+
+proc resistors::strap {a b name ladder} {
+    set y [track $name $ladder]
+    horizontal metal2 $y [expr {[column $a] - 0.2}] [expr {[column $b] + 0.2}]
+    stub $a $name $ladder
+    stub $b $name $ladder
+}
+
+# the pads of a unit lie 0.79 to 2.895 um from its centre
+proc resistors::link {c y1 y2} {
+    set x [column $c]
+    rect metal1 [expr {$x - 0.655}] [expr {$y1 + 2.8}] [expr {$x + 0.655}] [expr {$y2 - 2.8}]
+}
+
+proc resistors::dummy {c y} {
+    set x [column $c]
+    rect metal1 [expr {$x - 0.655}] [expr {$y - 2.895}] [expr {$x + 0.655}] [expr {$y + 2.895}]
+}
+
+proc resistors::units {} {
+    set unit {w 1.41 l 1.69 guard 0}
+    set n 0
+    foreach block {upper lower} {
+        for {set c -1} {$c <= 34} {incr c} {
+            for {set r 0} {$r < 4} {incr r} {
+                place sky130_fd_pr__res_high_po_1p41 unit[incr n] [column $c] [row $block $r] $unit
+            }
+            for {set r 0} {$r < 3} {incr r} {
+                if {!($block eq "upper" && $r == 2 && $c in {1 32})} {
+                    link $c [row $block $r] [row $block [expr {$r + 1}]]
+                }
+            }
+        }
+        foreach c {-1 34} {
+            for {set r 0} {$r < 4} {incr r} {
+                dummy $c [row $block $r]
+            }
+        }
+    }
+    foreach c {1 32} {
+        dummy $c [row upper 3]
+        dummy $c [row lower 0]
+    }
+
+    # gain resistor, a dummy at each end
+    for {set c 13} {$c <= 20} {incr c} {
+        place sky130_fd_pr__res_high_po_1p41 unit[incr n] [column $c] 0.0 $unit
+    }
+    dummy 13 0.0
+    dummy 20 0.0
+    foreach {a b y} {14 15 1.84 15 16 -1.84 16 17 1.84 17 18 -1.84 18 19 1.84} {
+        rect metal1 [expr {[column $a] + 0.5}] [expr {$y - 0.85}] [expr {[column $b] - 0.5}] [expr {$y + 0.85}]
+    }
+}
+
+# substrate ring around the whole cell
+proc resistors::ring {} {
+    lassign {-35.0 -74.0 35.0 34.06} x1 y1 x2 y2
+    foreach {layer inset} {psd 0.0 locali 0.0 metal1 0.0 psc 0.175 mcon 0.17} {
+        set a [expr {$x1 + $inset}]
+        set b [expr {$y1 + $inset}]
+        set c [expr {$x2 - $inset}]
+        set d [expr {$y2 - $inset}]
+        set w [expr {0.6 - 2 * $inset}]
+        rect $layer $a $b [expr {$a + $w}] $d
+        rect $layer [expr {$c - $w}] $b $c $d
+        rect $layer $a $b $c [expr {$b + $w}]
+        rect $layer $a [expr {$d - $w}] $c $d
+    }
+}
+
+# node line b of the bank, VSS for 0 and top0 to top4 for 1 to 5
+proc resistors::node {b} {
+    expr {-31.0 + 5.0 * $b}
+}
+
+# bit k: switch, balance pfet and inverter between node lines k and k + 1
+proc resistors::slice {k} {
+    variable side
+    variable rows
+    dict with rows {}
+    set x [expr {[node $k] + 2.5}]
+    set left [node $k]
+    set right [node [expr {$k + 1}]]
+    set tag [expr {$side > 0 ? "p" : "n"}]
+
+    place sky130_fd_pr__nfet_01v8 switch$tag$k $x $switch {w 15 l 0.15 nf 4 guard 0 topc 1 botc 0}
+    place sky130_fd_pr__pfet_01v8 balance$tag$k $x $balance {w 2 l 0.15 nf 1 guard 0 topc 1 botc 0}
+    place sky130_fd_pr__pfet_01v8 pullup$tag$k $x $pullup {w 2 l 0.15 nf 1 guard 0 topc 1 botc 0}
+    place sky130_fd_pr__nfet_01v8 pulldown$tag$k $x $pulldown {w 1 l 0.15 nf 1 guard 0 topc 1 botc 0}
+
+    # switch stripes on two metal2 bars
+    rect metal2 [expr {$left - 0.2}] [expr {$switch + 0.2}] [expr {$x + 1.12}] [expr {$switch + 1.4}]
+    rect metal2 [expr {$x - 0.64}] [expr {$switch - 1.4}] [expr {$right + 0.2}] [expr {$switch - 0.2}]
+    foreach stripe {0 1 2 3 4} {
+        set sx [expr {$x + ($stripe - 2) * 0.48}]
+        set y1 [expr {$switch + ($stripe % 2 == 0 ? 0.27 : -1.33)}]
+        rect metal1 [expr {$sx - 0.16}] $y1 [expr {$sx + 0.16}] [expr {$y1 + 1.06}]
+        rect via1 [expr {$sx - 0.13}] [expr {$y1 + 0.03}] [expr {$sx + 0.13}] [expr {$y1 + 1.03}]
+    }
+    via1 $left [expr {$switch + 0.8}]
+    via1 $right [expr {$switch - 0.8}]
+
+    # The generator alternates the gate contacts of a multi-finger device between its
+    # ends whatever topc and botc say, so both ends get a bar.
+    foreach {y1 y2} {7.66 7.89 -7.89 -7.66} {
+        rect metal1 [expr {$x - 1.7}] [expr {$switch + $y1}] [expr {$x + 0.865}] [expr {$switch + $y2}]
+    }
+
+    # balance pfet across the same nodes
+    rect metal2 [expr {$left - 0.2}] [expr {$balance + 0.05}] [expr {$x - 0.06}] [expr {$balance + 0.45}]
+    rect metal2 [expr {$x + 0.06}] [expr {$balance - 0.95}] [expr {$right + 0.2}] [expr {$balance - 0.55}]
+    via1 [expr {$x - 0.22}] [expr {$balance + 0.25}]
+    via1 [expr {$x + 0.22}] [expr {$balance - 0.75}]
+    via1 $left [expr {$balance + 0.25}]
+    via1 $right [expr {$balance - 0.75}]
+
+    # inverter, output on the left up to the switch gates
+    rect metal1 [expr {$x - 1.7}] [expr {$pullup - 0.5}] [expr {$x - 0.22}] [expr {$pullup - 0.2}]
+    rect metal1 [expr {$x - 1.7}] [expr {$pulldown - 0.35}] [expr {$x - 0.22}] [expr {$pulldown - 0.05}]
+    via1 [expr {$x + 0.22}] [expr {$pullup - 0.79}]
+    via1 [expr {$x + 0.22}] [expr {$pulldown - 0.44}]
+    vertical metal1 [expr {$x - 1.5}] [expr {$pulldown - 0.35}] [expr {$switch + 7.89}]
+
+    # gate bit on the right, from its bus below
+    foreach {y1 y2} [list [expr {$balance + 1.025}] [expr {$balance + 1.255}] \
+            [expr {$pullup + 1.025}] [expr {$pullup + 1.255}] \
+            [expr {$pulldown + 0.505}] [expr {$pulldown + 0.735}]] {
+        rect metal1 [expr {$x - 0.145}] $y1 [expr {$x + 1.7}] $y2
+    }
+    set bus [expr {-69.0 - 0.8 * $k}]
+    vertical metal1 [expr {$x + 1.5}] [expr {$bus - 0.2}] [expr {$balance + 1.255}]
+    via1 [expr {$x + 1.5}] $bus
+    set reach [expr {abs($x + 1.5) + 0.2}]
+    rect metal2 [expr {-$side * $reach}] [expr {$bus - 0.2}] [expr {$side * $reach}] [expr {$bus + 0.2}]
+}
+
+proc resistors::bank {} {
+    variable levels
+    variable rows
+    dict with rows {}
+    for {set k 0} {$k < 5} {incr k} {
+        slice $k
+    }
+
+    # node lines down from their levels; line 0 is VSS
+    for {set b 1} {$b <= 5} {incr b} {
+        set y [lindex $levels [expr {$b - 1}]]
+        vertical metal1 [node $b] [expr {$balance - 0.95}] [expr {$y + 0.2}]
+        via1 [node $b] $y
+    }
+    vertical metal1 [node 0] [expr {$pulldown - 0.64}] -37.8
+    via1 [node 0] [expr {$pulldown - 0.44}]
+    mcon [node 0] -37.8
+    mcon [node 0] -54.9
+
+    # well and substrate taps
+    rect nwell [expr {[node 0] - 1.5}] -64.0 [expr {[node 5] + 1.5}] -55.5
+    foreach {y half type contact} {-37.8 0.3 psd psc -54.9 0.2 psd psc -62.6 0.3 nsd nsc -67.6 0.3 psd psc} {
+        rect $type [expr {[node 0] - 0.6}] [expr {$y - $half}] [expr {[node 5] + 0.6}] [expr {$y + $half}]
+        rect locali [expr {[node 0] - 0.6}] [expr {$y - $half}] [expr {[node 5] + 0.6}] [expr {$y + $half}]
+        rect $contact [expr {[node 0] - 0.4}] [expr {$y - 0.09}] [expr {[node 5] + 0.4}] [expr {$y + 0.09}]
+    }
+
+    # supply rails, VDDA on the pullups and VSS on the pulldowns and the ring
+    for {set b 0} {$b <= 5} {incr b} {
+        if {$b > 0} {
+            vertical metal1 [node $b] -62.6 [expr {$pullup - 0.79}]
+            via1 [node $b] [expr {$pullup - 0.79}]
+            mcon [node $b] -62.6
+        }
+        vertical metal1 [node $b] -67.6 [expr {$pulldown - 0.44}]
+        via1 [node $b] [expr {$pulldown - 0.44}]
+        mcon [node $b] -67.6
+    }
+    rect metal2 -32.0 [expr {$pullup - 1.0}] 0.0 [expr {$pullup - 0.58}]
+    rect metal2 -34.9 [expr {$pulldown - 0.65}] 0.0 [expr {$pulldown - 0.23}]
+    via1 -34.7 [expr {$pulldown - 0.44}]
+}
+
+# wiring of one ladder in the array and its taps down to the bank
+proc resistors::ladder {} {
+    variable side
+    variable levels
+    set ladder [expr {$side > 0 ? "p" : "n"}]
+
+    # upper block, even columns from the Z end at column 0
+    for {set i 0} {$i < 15} {incr i} {
+        set c [expr {2 * $i}]
+        strap $c [expr {$c + 2}] [expr {$i % 2 == 0 ? "upper" : "top"}] $ladder
+    }
+    set z [expr {[row upper 3] + 1.8}]
+    horizontal metal2 $z -35.2 [column 0]
+    via1 [column 0] $z
+
+    # column 32 starts below its spare, reached over the spare in metal2
+    set y [track top $ladder]
+    set drop [expr {[row upper 2] + 2.1}]
+    horizontal metal2 $y [expr {[column 30] - 0.2}] [expr {[column 32] + 0.2}]
+    stub 30 top $ladder
+    vertical metal2 [column 32] $drop $y
+    via1 [column 32] $drop
+    vertical metal1 [column 32] [expr {[row upper 3] + 2.7}] 33.6
+
+    # across the band to the lower block
+    vertical metal1 [column 32] 5.9 -0.2
+    horizontal metal1 0.0 [column 32] [column 33]
+    vertical metal1 [column 33] 0.2 -5.9
+
+    # lower block, odd columns from 33 back to the VSS end at column 1
+    set taps {}
+    for {set j 0} {$j < 16} {incr j} {
+        set c [expr {33 - 2 * $j}]
+        if {$j % 2 == 0} {
+            strap [expr {$c - 2}] $c bottom $ladder
+            if {$j in {8 12 14}} {
+                lappend taps [expr {$c - 1.5}]
+            }
+        } else {
+            strap [expr {$c - 2}] $c lower $ladder
+        }
+    }
+
+    # top4, top3 and top2 from straps below the block
+    set bottom [track bottom $ladder]
+    foreach tap $taps b {5 4 3} {
+        set x [column $tap]
+        set y [lindex $levels [expr {$b - 1}]]
+        via1 $x $bottom
+        vertical metal1 $x [expr {$y - 0.2}] $bottom
+        via1 $x $y
+        horizontal metal2 $y $x [node $b]
+    }
+
+    # top1 from its strap above the block, top0 from inside column 1
+    set x [column 1.5]
+    set y [lindex $levels 1]
+    vertical metal2 $x -31.11 [track lower $ladder]
+    via1 $x -31.11
+    vertical metal1 $x [expr {$y - 0.2}] -31.11
+    via1 $x $y
+    horizontal metal2 $y $x [node 2]
+
+    set x [column 0.5]
+    set y [lindex $levels 0]
+    via1 [column 1] -16.8
+    horizontal metal2 -16.8 $x [column 1]
+    vertical metal2 $x -31.11 -16.8
+    via1 $x -31.11
+    vertical metal1 $x [expr {$y - 0.2}] -31.11
+    via1 $x $y
+    horizontal metal2 $y $x [node 1]
+
+    # VSS end through its spare
+    vertical metal1 [column 1] -37.8 -30.46
+    mcon [column 1] -37.8
+
+    # end of the gain resistor, and the dummy beside it
+    via1 [column 14] -1.84
+    horizontal metal2 -1.84 -35.2 [column 14]
+    via1 [column 13] 1.84
+    horizontal metal2 1.84 -34.7 [column 13]
+    via1 -34.7 1.84
+
+    # edge column to the ring
+    set x [column -1]
+    foreach block {upper lower} {
+        for {set r 0} {$r < 4} {incr r} {
+            set y [row $block $r]
+            rect metal1 -34.5 [expr {$y - 0.5}] [expr {$x - 0.5}] [expr {$y + 0.5}]
+        }
+    }
+
+    bank
+}
+
+proc resistors::pin {name layer x1 y1 x2 y2 index} {
+    variable pins
+    rect $layer $x1 $y1 $x2 $y2
+    label $name center $layer
+    port make $index
+    set centre [list [format %.3f [expr {($x1 + $x2) / 2.0}]] [format %.3f [expr {($y1 + $y2) / 2.0}]]]
+    dict set pins $name [list $layer {*}$centre]
+}
+
+# draws core_resistors and returns its pins: name {layer x y}, centres in um
+proc resistors::draw {} {
+    variable side
+    variable pins
+    variable rows
+    set previous [cellname list self]
+    load core_resistors
+    set pins {}
+
+    set side 1
+    units
+    ring
+    ladder
+    set side -1
+    ladder
+    set side 1
+
+    # ends of RX and of the ladders on the sides, bits and supplies along the bottom
+    set z [expr {[row upper 3] + 1.8}]
+    pin XP metal2 -35.2 -2.04 -34.4 -1.64 1
+    pin XN metal2 34.4 -2.04 35.2 -1.64 2
+    pin ZP metal2 -35.2 [expr {$z - 0.2}] -34.4 [expr {$z + 0.2}] 3
+    pin ZN metal2 34.4 [expr {$z - 0.2}] 35.2 [expr {$z + 0.2}] 4
+    set edge -74.2
+    foreach bit {0 1 2 3 4} x {-4.8 -3.2 -1.6 0.0 1.6} {
+        set bus [expr {-69.0 - 0.8 * $bit}]
+        via2 $x $bus
+        rect metal3 [expr {$x - 0.3}] $edge [expr {$x + 0.3}] $bus
+        pin G$bit metal3 [expr {$x - 0.3}] $edge [expr {$x + 0.3}] [expr {$edge + 0.6}] [expr {5 + $bit}]
+    }
+    set vdda [expr {[dict get $rows pullup] - 0.79}]
+    set vss [expr {[dict get $rows pulldown] - 0.44}]
+    foreach name {VDDA VSS} x {3.2 4.8} y [list $vdda $vss] index {10 11} {
+        via2 $x $y
+        rect metal3 [expr {$x - 0.3}] $edge [expr {$x + 0.3}] $y
+        pin $name metal3 [expr {$x - 0.3}] $edge [expr {$x + 0.3}] [expr {$edge + 0.6}] $index
+    }
+    select clear
+    box 0um 0um 0um 0um
+
+    if {$previous ni {"" "(UNNAMED)" core_resistors}} {
+        load $previous
+    }
+    return $pins
+}
