@@ -16,6 +16,7 @@ test: tools unit layout signoff
 unit:
 	tclsh tests/trim.test
 	tclsh tests/benches.test
+	tclsh tests/stab.test
 
 # the drawn core, built from its script; never committed
 layout: build/layout/core.gds
