@@ -98,3 +98,27 @@ Slow corner without its resistor corner
 
 Offset step after a new unit reference
    One IPED copy into 78 diode units raised Iu by about 4%, because a single device does not copy like two in series. The reference has 82 diode units, which brings the offset range back to -12.39 and +12.79 mV at tt.
+
+Core layout
+-----------
+
+Stale cells loaded from the working folder
+   A second run of the conveyor script in the same folder painted over the cell saved by the first, because ``load`` reads an existing ``.mag`` file before drawing. Devices and wires of both runs overlapped and DRC reported thousands of errors. ``make layout`` now builds in an emptied build/layout.
+
+Generated devices off their box
+   ``magic::gencell`` did not keep the fixed bounding box of a device at the box corner, so straps computed from the box missed their terminals. Each device kind is now generated once in a scratch cell and placed by its origin with ``getcell``, and the script checks that every guard ring lands where it was meant.
+
+Guard rings of neighbouring pfets
+   Pfets placed 0.2 um apart by their fixed boxes left 0.03 um between their n-tap rings (difftap.3, licon.2). The ring lies 0.085 um outside the fixed box. Rows are now spaced by the rings themselves, 0.3 um for the pfets, whose wells still merge, and 0.6 um for the nfets.
+
+Risers of both rows in one channel
+   Metal2 risers coming up from the nmos row and down from the pmos row crossed each other's via pads wherever their tracks interleaved (met2.2). Each row now has its own channel of metal3 tracks, and the nets that both rows use are joined by metal4 links at the outer edge.
+
+Pads of one net side by side
+   Two risers of one net landing 0.5 um apart on the same track left a 0.1 um gap between their via pads. Pads of one net closer than 0.8 um are now joined in metal2.
+
+MIM capacitors too close
+   Capacitors 2 um apart by their fixed boxes put the bottom plate of one within 0.7 um of the next capacitor's top plate (capm.11 asks 1.34 um), because the bottom plate reaches 1.46 um past the fixed box on one side. They are now 4 um apart.
+
+Resistor implant lost in the GDS
+   The first GDS of the resistor array gave 923 rpm.1a errors, and LVS saw res_generic_po in place of res_high_po. The GDS had been written after ``drc style drc(full)``, which changes the output style, so the RPM implant was left out. The array's script writes no GDS of its own, and core.tcl writes the GDS without running Magic's DRC first.
