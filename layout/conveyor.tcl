@@ -5,7 +5,7 @@
 # capacitor plates drop on metal4. Matching groups, each with dummies at its ends:
 #   m1/m2 in units of 10 um, common centroid ABBAABBA
 #   m7/m8 and m5/m6 in units, common centroid ABBAABBA, cascodes above their sinks' order
-#   ml1/ml2 ABBA, and the pmos sources (msb, mia, mfb, mfp) as one array SIFPPFIS
+#   ml1/ml2 ABBA, and the pmos sources (msb, mia, mfb, mfp, mtb) as one array SIFPTTPFIS
 
 namespace eval conveyor {
     variable grid 0.005
@@ -372,9 +372,14 @@ proc conveyor::draw {} {
     set nmos [concat \
         [group $lvt 10 3 ABBAABBA {A {m1 {drain1 Y tail VSS}} B {m2 {drain2 X tail VSS}}} $ground] \
         [list {gap 1} \
-            [list mos mt1 $nfet 4 2 1 {tail NB VSS VSS}] \
-            [list mos mt2 $nfet 4 2 1 {tail NB VSS VSS}] \
-            [list mos mt3 $nfet 4 2 1 {tail NB VSS VSS}] \
+            [list mos mt1 $nfet 8 2 1 {sink1 tailbias VSS VSS}] \
+            [list mos mtc1 $lvt 10 1 2 {tail tailbias sink1 VSS}] \
+            [list mos mt2 $nfet 8 2 1 {sink2 tailbias VSS VSS}] \
+            [list mos mtc2 $lvt 10 1 2 {tail tailbias sink2 VSS}] \
+            [list mos mt3 $nfet 8 2 1 {sink3 tailbias VSS VSS}] \
+            [list mos mtc3 $lvt 10 1 2 {tail tailbias sink3 VSS}] \
+            [list mos mtr $nfet 8 2 1 {replica tailbias VSS VSS}] \
+            [list mos mtd $lvt 10 1 2 {tailbias tailbias replica VSS}] \
             [list mos m3 $lvt 10 0.5 1 {mirror shield drain1 VSS}] \
             [list mos m4 $lvt 10 0.5 1 {amp shield drain2 VSS}] \
             [list mos msd $lvt 10 0.5 1 {shield shield shift VSS}] \
@@ -390,16 +395,16 @@ proc conveyor::draw {} {
     lassign [row $nmos 1 0 0 0.6] nright nheight
 
     # two channels, the pmos row and the capacitors above them
-    set ordern {VSS NB NCAS tail drain1 drain2 Y X shield shift rsmid mirror amp lag gate miller
-        drain7 drain8 ZS}
-    set orderp {X ZS Z PCAS mirror amp gate lag miller shield source fold PPED PB PBC VDDA}
+    set ordern {VSS NB NCAS tail sink1 sink2 sink3 replica tailbias drain1 drain2 Y X shield
+        shift rsmid mirror amp lag gate miller drain7 drain8 ZS}
+    set orderp {X ZS Z PCAS mirror amp gate lag miller shield tailbias source fold PPED PB PBC VDDA}
     set bottomn [expr {$nheight + 1.0}]
     set bottomp [expr {$bottomn + 0.8 * [llength $ordern] + 1.6}]
     set pbottom [expr {$bottomp + 0.8 * [llength $orderp] + 1.6}]
 
     set pmos [concat \
-        [group $pfet 8 2 SIFPPFIS {S {msb {shield PB VDDA VDDA}} I {mia {source PB VDDA VDDA}}
-            F {mfb {fold PB VDDA VDDA}} P {mfp {fold PPED VDDA VDDA}}} $supply] \
+        [group $pfet 8 2 SIFPTTPFIS {S {msb {shield PB VDDA VDDA}} I {mia {source PB VDDA VDDA}}
+            F {mfb {fold PB VDDA VDDA}} P {mfp {fold PPED VDDA VDDA}} T {mtb {tailbias PB VDDA VDDA}}} $supply] \
         [list {gap 1.4} \
             [list mos mic $pfet 8 1 2 {X PBC source VDDA}] {gap 1.4} \
             [list mos mfc1 $pfet 8 1 2 {ZS PBC fold VDDA}] {gap 1.4} \

@@ -3,13 +3,27 @@
 * error amplifier
 XM1 drain1 Y tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 120 um2 for offset, weak inversion
 XM2 drain2 X tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matches M1
-XMT1 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit sink
-XMT2 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit sink
-XMT3 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ returns the shift branch
 XM3 mirror shield drain1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ short, low drain cap
 XM4 amp shield drain2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matches M3
 XML1 mirror mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ lvt for headroom at ss
 XML2 amp mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matches ML1
+
+* self-cascoded tail
+* Each sink shares its gate with an lvt cascode, which holds the sink drain near the
+* threshold difference (0.14 to 0.19 V) and leaves 0.17 V across the cascode at ss,
+* -40 C and Y = 0.9 V, where a cascoded NB unit has no room. The load mismatch turns
+* any tail current that follows Y into an offset that follows Y.
+XMT1 sink1 tailbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice the nb unit width for a low drain voltage
+XMTC1 tail tailbias sink1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ weak inversion, saturated on 0.1 V
+XMT2 sink2 tailbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTC2 tail tailbias sink2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT3 sink3 tailbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ returns the shift branch
+XMTC3 tail tailbias sink3 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* tail replica
+XMTB tailbias PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ unit source
+XMTD tailbias tailbias replica VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches MTC1
+XMTR replica tailbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches MT1
 
 * cascode gate tracks the tail
 * The shift branch holds M1 and M2 at about 0.2 V drain-source over the whole
