@@ -214,7 +214,7 @@ proc conveyor::resistor {name l terms direction x y} {
 }
 
 # one mim capacitor; its plates drop on metal4 to their tracks
-proc conveyor::capacitor {name size terms x y} {
+proc conveyor::capacitor {name size terms x y {reach down}} {
     variable drops
     lassign [place $name sky130_fd_pr__cap_mim_m3_1 $x $y [list w $size l $size]] def ox oy width height
     set layers [shapes $def]
@@ -226,8 +226,13 @@ proc conveyor::capacitor {name size terms x y} {
     }
     lassign [bounds $plates] px1 py1 px2 py2
     lassign [bounds $strips] sx1 sy1 sx2 sy2
-    lappend drops [list $top [expr {$ox + $px1 + 1.0}] [expr {$oy + $py1}]]
-    lappend drops [list $bottom [expr {$ox + ($sx1 + $sx2) / 2}] [expr {$oy + $sy1}]]
+    if {$reach eq "down"} {
+        lappend drops [list $top [expr {$ox + $px1 + 1.0}] [expr {$oy + $py1}]]
+        lappend drops [list $bottom [expr {$ox + ($sx1 + $sx2) / 2}] [expr {$oy + $sy1}]]
+    } else {
+        lappend drops [list $top [expr {$ox + $px1 + 1.0}] [expr {$oy + $py2}]]
+        lappend drops [list $bottom [expr {$ox + ($sx1 + $sx2) / 2}] [expr {$oy + $sy2}]]
+    }
     return [list $width $height]
 }
 
@@ -341,14 +346,14 @@ proc conveyor::row {entries direction x y gap} {
 }
 
 # a matched group: units of two devices in the order given, dummies at both ends
-proc conveyor::group {generator w l pattern devices dummy} {
+proc conveyor::group {generator w l pattern devices dummy {nf 1}} {
     set entries {}
     set count [dict create]
     lappend entries [list mos dummy[incr conveyor::dummies] $generator $w $l 1 $dummy]
     foreach letter [split $pattern ""] {
         lassign [dict get $devices $letter] name terms
         dict incr count $letter
-        lappend entries [list mos $name[dict get $count $letter] $generator $w $l 1 $terms]
+        lappend entries [list mos $name[dict get $count $letter] $generator $w $l $nf $terms]
     }
     lappend entries [list mos dummy[incr conveyor::dummies] $generator $w $l 1 $dummy]
     return $entries
@@ -384,15 +389,18 @@ proc conveyor::draw {} {
             [list mos m4 $lvt 10 0.5 1 {amp shield drain2 VSS}] \
             [list mos msd $lvt 10 0.5 1 {shield shield shift VSS}] \
             [list mos mid $nfet 4 2 1 {gate NB VSS VSS}] {gap 1}] \
-        [group $lvt 5 1 ABBAABBA {A {m7 {drain7 gate VSS VSS}} B {m8 {drain8 gate VSS VSS}}} $ground] \
+        [group $nfet 5 1 ABBAABBA {A {m7 {drain7 gate VSS VSS}} B {m8 {drain8 gate VSS VSS}}} $ground 4] \
         [list {gap 1}] \
         [group $lvt 5 1 ABBAABBA {A {m5 {X NCAS drain7 VSS}} B {m6 {ZS NCAS drain8 VSS}}} $ground] \
         [list {gap 1} \
             {res rsa 9.575 {shift rsmid VSS}} \
             {res rsb 9.575 {rsmid tail VSS}} \
             {res rz 9.09 {amp lag VSS}} \
-            {res rc 9.09 {gate miller VSS}}]]
+            {res rc 11.6 {gate miller VSS}}]]
     lassign [row $nmos 1 0 0 0.6] nright nheight
+
+    set capacitors {cz1 30 {lag mirror} over cz2 30 {lag mirror} over cz3 30 {lag mirror} over
+        cz4 30 {lag mirror} under cz5 30 {lag mirror} under cz6 30 {lag mirror} under cc 24 {miller X} over}
 
     # two channels, the pmos row and the capacitors above them
     set ordern {VSS NB NCAS tail sink1 sink2 sink3 replica tailbias drain1 drain2 Y X shield
@@ -415,13 +423,19 @@ proc conveyor::draw {} {
             [list mos m10 $plvt 4 1 1 {Z PCAS ZS ZS}]]]
     lassign [row $pmos -1 0 $pbottom 0.3] pright pheight
 
-    set cbottom $pbottom
-    set x 0
-    foreach {name size terms} {cz1 30 {lag mirror} cz2 30 {lag mirror} cz3 30 {lag mirror}
-            cz4 30 {lag mirror} cc 20 {miller X}} {
-        lassign [capacitor $name $size $terms $x $cbottom] width
-        set x [expr {$x + $width + 4.0}]
+    # capacitors over the pmos row drop onto its channel, those over the nmos row rise to it
+    set over 0
+    set under 0
+    foreach {name size terms where} $capacitors {
+        if {$where eq "over"} {
+            lassign [capacitor $name $size $terms $over $pbottom down] width
+            set over [expr {$over + $width + 4.0}]
+        } else {
+            lassign [capacitor $name $size $terms $under [expr {$bottomn - 1.5 - $size - 0.4}] up] width
+            set under [expr {$under + $width + 4.0}]
+        }
     }
+    set x [expr {max($over, $under)}]
 
     # tracks, and the links between the channels left of the rows
     set shared 0

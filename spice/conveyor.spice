@@ -37,23 +37,30 @@ xrs shift tail VSS sky130_fd_pr__res_high_po_0p35 l=19.15  $ 20 kohm, 0.2 V over
 * stage must look resistive (10 kohm) above a few MHz. CZ returns to the
 * mirror node, which sits at the output level, so it starts without charge.
 xrz amp lag VSS sky130_fd_pr__res_high_po_0p35 l=9.09  $ 10 kohm, lead-lag zero
-XCZ1 lag mirror sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ zero below the crossing
+XCZ1 lag mirror sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ zero well below the differential crossing
 XCZ2 lag mirror sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCZ3 lag mirror sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCZ4 lag mirror sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCZ5 lag mirror sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCZ6 lag mirror sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gain stage
 XM9 gate amp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ same density as ML2, no systematic offset
 XMID gate NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ ID, unit sink
 
 * miller capacitor across M7 with nulling resistor
-xrc gate miller VSS sky130_fd_pr__res_high_po_0p35 l=9.09  $ 10 kohm, nulls the miller zero
-XCC miller X sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ sets the common-mode crossing
+* rc sits above 1/gm7 (about 10 kohm at ss) so that the miller zero stays in the left
+* half plane and lifts the common-mode phase that the larger M7 gate takes away.
+xrc gate miller VSS sky130_fd_pr__res_high_po_0p35 l=11.6  $ 12.5 kohm, left-half-plane miller zero
+XCC miller X sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ sets the common-mode crossing, 15 MHz at ff
 
 * X sink and its copy
-XM7 drain7 gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ weak inversion for gm, small gate load
+* M7 and M8 are nfet_01v8, whose threshold mismatch is 0.6 of the lvt device's for the
+* same area. Their ratio is trimmed at 27 C, and what is left drifts with gm/Id, so the
+* area is set for that drift, and L stays short to keep the gate load of the X loop low.
+XM7 drain7 gate VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 80 um2 in weak inversion, sixteen fingers of 5 um
 XM5 X NCAS drain7 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ cascode
-XM8 drain8 gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches M7
+XM8 drain8 gate VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ matches M7
 XM6 ZS NCAS drain8 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches M5
 XMIA source PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ Ia, unit source
 XMIC X PBC source VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ unit cascode
