@@ -1,10 +1,10 @@
-# conveyor cell: rows of generated devices under a channel of metal3 net tracks
+# conveyor cell: two rows of generated devices with a channel of metal3 net tracks each
 #
-# nmos row at the bottom, pmos row above the channels, mim capacitors over the pmos row.
+# nmos row at the bottom, pmos row above the channels, mim capacitors over both rows.
 # Every terminal rises (nmos) or drops (pmos) on metal2 to its own net's track, and the
-# capacitor plates drop on metal4. Matching groups, each with dummies at its ends:
+# capacitor plates reach the pmos channel on metal4. Matching groups, dummies at both ends:
 #   m1/m2 in units of 10 um, common centroid ABBAABBA
-#   m7/m8 and m5/m6 in units, common centroid ABBAABBA, cascodes above their sinks' order
+#   m7/m8 in units of four fingers, and m5/m6 in single units, both ABBAABBA
 #   ml1/ml2 ABBA, and the pmos sources (msb, mia, mfb, mfp, mtb) as one array SIFPTTPFIS
 
 namespace eval conveyor {
