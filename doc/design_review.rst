@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and reviewed again later against the specification. Each finding below was worked as a concrete case through the plan. The table keeps the failing case, its severity, the fix and the run that covers it. Where no run covers a finding yet, the pending item that keeps it open is named. Figures are from the schematic, from the whole sign-off run of the circuits of commit 0b99cd6, except where a block's own run during design is named.
+The plan was reviewed before design work by reviewers who had no part in it, and reviewed again later against the specification. Each finding below was worked as a concrete case through the plan. The table keeps the failing case, its severity, the fix and the run that covers it. Where no run covers a finding yet, the pending item that keeps it open is named. Figures of the first and second reviews are from the schematic, from the whole sign-off run of the circuits of commit 0b99cd6, except where a block's own run during design is named. Figures of the review of the first cut say where they come from.
 
 First review
 ------------
@@ -98,3 +98,48 @@ Second review
      - serious
      - A project row holds the trimmed gain within 1% over 20 mismatch samples at each corner.
      - trim bench under mismatch, project row gain_mismatch, met with no margin (-0.999% at slow). M5 to M8 keep W = 20 um, L = 1 um. A larger M7 and M8 in stronger inversion would match better but, by estimate only, cost 6 to 9 dB of X loop gain, which the fast corner (67.4 dB) cannot spare under R4. This was not simulated, and the sizes are open.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed against the specification with its loops broken. The findings were repaired on the schematic first and then checked again on the extracted core, where the core takes part. Unless a row says otherwise, the figures below come from ``signoff sim`` runs of one bench at one corner on the extracted core of the commit that introduced the repair, with 20 fixed-seed mismatch samples where the row has samples. The whole run of ``.ci/run`` gives the final figures in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Buffer with 2 pF, loop broken at the gate of its inverting input: 37.6, 42.4 and 32.8 degrees at tt, slow and fast by double injection, while the closed-loop stab bench read 58.5 to 62.8 degrees.
+     - serious
+     - The stab bench breaks every loop where its feedback returns to a gate, in a copy of the signed-off netlist with a 0 V probe, and combines a voltage and a current injection (Middlebrook). The buffer's input pair is 14/2, its mirror and output devices 40/1, the nulling resistor 6.9 kohm and the Miller capacitor about 1.2 pF.
+     - stab bench and its tests (tests/stab.test), row buffer_pm: 73.8, 75.0 and 71.8 degrees at tt, slow and fast
+   * - C2
+     - Conveyor X loop in common mode at slow: 57.1 degrees broken against 65.4 read from the closed loop.
+     - moderate
+     - The same loop-broken bench measures both conveyors in differential mode (opposite injections) and in common mode (equal injections), and prints the worse.
+     - stab bench, row conveyor_pm: 50.8 degrees at slow after the repairs of C3
+   * - C3
+     - Trimmed gain under mismatch at slow: -0.999%, because the M7 to M8 threshold mismatch drifts with gm/Id between 27 C and the corner.
+     - serious
+     - M7 and M8 are nfet_01v8 of 80 um2 (sixteen fingers of 5 um by 1 um), whose threshold mismatch is about 0.6 of the lvt device's for the same area. The X loop compensation follows (CC of 24 um by 24 um, rc of 12.5 kohm, six lead-lag units of 30 um by 30 um). Two larger sizes were tried before (M7 and M8 of W = 48, L = 3 and W = 40, L = 2), and both missed the settle row at slow after a re-enable.
+     - trim bench under mismatch, project row gain_mismatch: -0.28% to +0.50% at slow
+   * - C4
+     - CMRR under mismatch at slow: 71.7 dB. The tail current rose 187 nA per 100 mV of common mode, and the mismatch of ML1 and ML2 turned the tail change into an offset change (-24.5 uV of the -26.0 uV error).
+     - serious
+     - The tail is three self-cascoded sinks biased from a local replica, so it no longer follows Y. The body effect of M1 and M2 is the remaining path, and the aim of 76 dB is not reached: 74.3 dB at slow on the schematic. A larger ML pair or M1 and M2 with their body on the tail in an isolated p-well are the next steps, and neither was built.
+     - cmrr bench under mismatch, row cmrr
+   * - C5
+     - The bw bench ran at gain code 16 only, while code 31 has the lowest Z pole.
+     - moderate
+     - f3db_mhz is the worst of gain codes 0, 16 and 31.
+     - bw bench and its tests bw-code31-worse and bw-code0-worse, row bandwidth
+   * - C6
+     - Noise 7.6 to 9.7 uVrms against the stretch row's 3, with no breakdown.
+     - moderate
+     - A contributor table at tt in the noise document, with RX shown making its thermal noise. No size was changed for noise alone.
+     - noise document, stretch row noise
