@@ -16,9 +16,9 @@ def main(gds, png, size=900):
     view.load_layout(gds, True)
     view.max_hier()
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox()
     height = max(200, int(size * box.height() / box.width()))
+    view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
     view.save_image(png, size, height)
 
 
