@@ -46,6 +46,8 @@ XCZ6 lag mirror sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gain stage
 XM9 gate amp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ same density as ML2, no systematic offset
+* ID takes no cascode on NCAS, because NCAS rises about 0.5 us after NB at enable and
+* a cut-off ID lets M9 wind the M7 gate up to the rail before the X loop closes.
 XMID gate NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ ID, unit sink
 
 * miller capacitor across M7 with nulling resistor
