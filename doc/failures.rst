@@ -122,3 +122,33 @@ MIM capacitors too close
 
 Resistor implant lost in the GDS
    The first GDS of the resistor array gave 923 rpm.1a errors, and LVS saw res_generic_po in place of res_high_po. The GDS had been written after ``drc style drc(full)``, which changes the output style, so the RPM implant was left out. The array's script writes no GDS of its own, and core.tcl writes the GDS without running Magic's DRC first.
+
+Review repairs
+--------------
+
+Closed-loop stability readings
+   The first stab bench derived each loop gain as H/(1 - H) from a closed-loop response. The buffer's feedback enters on the mirror side and its signal does not, so the bench read 58.5 to 62.8 degrees where the loop broken at the gate of XMIN gives 37.6, 42.4 and 32.8 degrees at tt, slow and fast. The stab bench now breaks each loop at a gate in a copy of the netlist and combines a voltage and a current injection.
+
+Buffer margin
+   The gate capacitance of the 112 um2 input pair tied the buffer's input to its tail through the high impedance of Z near the crossing, and the 360 um2 output stage loaded the first-stage node. The pair is 14/2, the mirror and output devices 40/1, the nulling resistor 6.9 kohm and the Miller capacitor 24 um by 24 um, for about 70 degrees at every corner.
+
+Output stage of 20/1 devices
+   A buffer with 20/1 mirror and output devices lost 6 dB of loop gain at the fast corner with Z at 0.2 V, because the pair drains rose 57 mV and the pair left saturation, and the held gain moved -0.065%. The devices are 40/1.
+
+Drawn M2 in fingers
+   The stab bench first stopped on the extracted core, because M2 is drawn as four fingers and four devices had their gate on X. Fingers with the same drain, source, body and model count as one device.
+
+Common-mode loop of the extracted core
+   The broken common-mode loop of the extracted core has a pole pair near 1 kHz that lies in the right half plane at tt, so the phase turns half a circle while the loop gain is still near 75 dB, and the first reading was 416.7 degrees. The bench folds a margin above 180 degrees back by one turn.
+
+Tail current following the common mode
+   The NB tail sinks rose 187 nA per 100 mV of common mode, and the mismatch of ML1 and ML2 turned that into an offset that followed Y (71.7 dB at slow). A cascoded NB unit has no room at ss, -40 C and Y = 0.9 V. The tail is three self-cascoded sinks with a local replica. The body effect of M1 and M2 is the path that remains.
+
+Strong-inversion M7 and M8
+   M7 and M8 as nfet 16/8 with the first-cut compensation made the common-mode X loop unstable, because the lower gm7 put the zero of rc in the right half plane. rc must stay above 1/gm7.
+
+Large M7 and M8 and the wake
+   M7 and M8 of 144 um2 (nfet_01v8 48/3) with a cascode under ID on NCAS left 9.4 mV at slow 3 us after a re-enable. NCAS rises about 0.5 us after NB, so ID stayed cut off while M9 wound the M7 gate up, and the 1.4 pF of gate load slowed the loop to a 1 MHz crossing. ID has no cascode, and M7 and M8 are 80 um2 (nfet_01v8 80/1), with rc 12.5 kohm, CC 24 um by 24 um and six lead-lag units.
+
+Trim reading out of its window
+   On the extracted core with the first-cut M7 and M8, the trim bench refused a full-scale reading of 0.702 V at tt in one mismatch sample. The M7 to M8 mismatch at 10 uA put that sample's Z common mode 77 mV high. The larger M7 and M8 bring the common-mode spread at tt from about 22 mV to 14 mV one sigma (schematic, 20 samples).
