@@ -16,34 +16,35 @@ The bridge difference is copied onto the X nodes of the two conveyors and so app
 
 ## Results
 
-Every figure below is from the schematic (ngspice 45, SKY130 models, junction areas and estimated wire loads), from one whole run of `signoff run signoff/haucia.toml` on the circuits of commit 0b99cd6. In that run every row was met but the model row, which has no bench yet. Corners: tt at 1.8 V and 27 C, slow at ss, 1.62 V and -40 C, fast at ff, 1.98 V and 105 C. Mismatch rows ran 20 fixed-seed samples at each corner.
+Every figure below is from one whole `.ci/run` on a clean clone of commit 6ff8f4c, in which `signoff run signoff/haucia.toml` ended SIGNOFF OPEN with every row met but the model row, and `signoff run signoff/core.toml` ended SIGNOFF PASS. The core (both conveyors, RX and both ladders) is simulated as its extracted layout with capacitance; the bias, the trim DAC and the buffers are schematics with junction areas and estimated wire loads. ngspice 45 with the SKY130 models. Corners: tt at 1.8 V and 27 C, slow at ss, 1.62 V and -40 C with high resistors and capacitors, fast at ff, 1.98 V and 105 C with low ones. Mismatch rows ran 20 fixed-seed samples at each corner.
 
 | Row | Limit | tt | Worst over the corners | Status |
 |---|---|---|---|---|
-| function_tt: differential output at full scale, mid codes | 0.38 to 0.42 V | 0.3963 V | (tt only) | met |
-| function: the same at input common modes 0.9 and 1.0 V | 0.36 to 0.44 V | 0.3963 V | 0.3960 V, fast at VEXC 2.0 V | met |
-| settle: output error 3 us after enable, every enable of the wake bench | at most 0.8 mV | 0.0003 mV | 0.0036 mV, slow | met |
-| gain: error after trim, codes held | within ±1% | -0.087% | -0.167%, fast | met |
-| gain_mismatch (project row): the same under mismatch | within ±1% | -0.44 to +0.47% | -0.999%, slow sample 9 | met by 0.001% |
-| offset: input offset after trim, under mismatch | within ±1 mV | -0.20 to +0.18 mV | -0.545 mV, slow sample 15 | met |
-| gain_raw: gain before trim, mid codes, 27 C | none | 39.64 | 39.63 to 39.65 | measured |
-| offset_raw: offset before trim, under mismatch | none | -3.66 to +5.18 mV | -3.83 to +5.50 mV | measured |
-| bandwidth: -3 dB, differential, slow corner at -40 and 105 C | at least 1 MHz | (slow only) | 4.71 MHz, slow at -40 C | met |
-| cmrr: dc, under mismatch | at least 70 dB | 74.1 dB | 71.7 dB, slow sample 10 | met |
-| idd_on: enabled supply current | at most 400 uA | 274 uA | (tt only) | met |
-| idd_off: disabled supply current | at most 500 nA | (fast only) | 3.17 nA, fast | met |
-| conveyor_pm: X loop, worse of both modes | at least 45 deg | 56.1 deg | 52.7 deg, slow | met |
-| buffer_pm: each buffer with 2 pF | at least 55 deg | 61.4 deg | 58.5 deg, fast | met |
-| iref_pm: trim reference loop | at least 45 deg | 64.7 deg | 63.9 deg, slow | met |
+| function_tt: differential output at full scale, mid codes | 0.38 to 0.42 V | 0.3964 V | (tt only) | met |
+| function: the same at input common modes 0.9 and 1.0 V | 0.36 to 0.44 V | 0.3963 to 0.3964 V | 0.3961 V, fast at VEXC 2.0 V | met |
+| core_function (core configuration): Z output of the extracted core | 0.36 to 0.44 V | 0.3967 V | 0.3965 V, fast | met |
+| settle: output error 3 us after enable, every enable of the wake bench | at most 0.8 mV | 0.0054 mV | 0.239 mV, slow | met |
+| gain: error after trim, codes held | within ±1% | -0.071% | -0.145%, fast | met |
+| gain_mismatch (project row): the same under mismatch | within ±1% | -0.30 to +0.32% | +0.50%, slow sample 7 | met |
+| offset: input offset after trim, under mismatch | within ±1 mV | -0.18 to +0.19 mV | +0.49 mV, slow sample 12 | met |
+| gain_raw: gain before trim, mid codes, 27 C | none | 39.64 | 39.64 to 39.65 | measured |
+| offset_raw: offset before trim, under mismatch | none | -3.84 to +2.68 mV | -4.07 to +3.03 mV | measured |
+| bandwidth: -3 dB, differential, worst of gain codes 0, 16 and 31, slow corner at -40 and 105 C | at least 1 MHz | (slow only) | 1.97 MHz, slow at -40 C | met |
+| cmrr: dc, under mismatch | at least 70 dB | 77.2 dB | 74.6 dB, slow sample 12 | met |
+| idd_on: enabled supply current | at most 400 uA | 299 uA | (tt only) | met |
+| idd_off: disabled supply current | at most 500 nA | (fast only) | 3.2 nA, fast | met |
+| conveyor_pm: X loop broken at M2, worse of both modes | at least 45 deg | 53.8 deg | 50.8 deg, slow | met |
+| buffer_pm: each buffer with 2 pF, loop broken at its input device | at least 55 deg | 73.4 deg | 71.4 deg, fast | met |
+| iref_pm: trim reference loop, broken | at least 45 deg | 67.7 deg | 66.8 deg, slow | met |
 | startup: IB 3 us after the worst of four starts, over running IB | 0.95 to 1.05 | 1.000 | 1.000 | met |
 | startup_release: start-up branch 3 us after the worst start | at most 1% of IB | 1e-6% | 8e-5%, fast | met |
-| gain_trim_low, gain_trim_high: gain codes 0 and 31 from 16 | at most -12%, at least +12% | -13.43%, +12.54% | -13.42%, +12.54% | met |
+| gain_trim_low, gain_trim_high: gain codes 0 and 31 from 16 | at most -12%, at least +12% | -13.43%, +12.54% | -13.42%, +12.53% | met |
 | offset_trim_low, offset_trim_high: offset codes 63 and 0 | at most -12 mV, at least +12 mV | -12.39 mV, +12.79 mV | -12.39 mV, +12.79 mV | met |
 | model: model against transistors 3 us after enable | within ±0.5% of 0.8 V | not built | not built | pending |
-| thd (stretch): 10 mV at 10 kHz | below -60 dB | -90.7 dB | -78.7 dB, fast | met |
-| noise (stretch): input-referred, 10 Hz to 10 kHz | below 3 uVrms | 8.43 uVrms | 9.65 uVrms, fast | missed |
+| thd (stretch): 10 mV at 10 kHz | below -60 dB | -91.8 dB | -78.5 dB, fast | met |
+| noise (stretch): input-referred, 10 Hz to 10 kHz | below 3 uVrms | 10.3 uVrms | 11.8 uVrms, fast | missed |
 
-Items of the specification that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+Of the aims the review of the first cut set, the conveyor's margin of 50 degrees in both modes and the trimmed gain within ±0.7% are reached on the extracted core, and CMRR of 76 dB is not (74.6 dB at slow). The review's findings and the runs that cover them are in doc/design_review.rst, the crossings in doc/crossings.rst and the noise contributors in doc/noise.rst. Items of the specification that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -68,7 +69,7 @@ make sim     # the whole front end waking at full-scale input at the typical cor
 make test    # tests of the trim procedure and the benches, the core's layout, then signoff run on both configurations
 ```
 
-Both targets first check for ngspice, Magic, signoff and the kit, install tclsh from Debian where it is missing, and build the core's layout from its script. `.ci/run` installs the Debian packages the project uses, runs `make test` and prints `signoff/pending`.
+Both targets first check for ngspice, Magic, signoff and the kit, install tclsh from Debian where it is missing, and build the core's layout from its script. `.ci/run` installs the Debian packages the project uses, runs `make test` and prints `signoff/pending`. One whole `.ci/run` on a clean clone of commit 6ff8f4c, with an empty HOME, took 23 min of wall time on the 8-core machine used here, while other simulations shared the machine.
 
 Other targets:
 
