@@ -102,7 +102,7 @@ Second review
 Review of the first cut
 -----------------------
 
-The landed first cut was reviewed against the specification with its loops broken. The findings were repaired on the schematic first and then checked again on the extracted core, where the core takes part. Unless a row says otherwise, the figures below come from ``signoff sim`` runs of one bench at one corner on the extracted core of the commit that introduced the repair, with 20 fixed-seed mismatch samples where the row has samples. The whole run of ``.ci/run`` gives the final figures in the README.
+The landed first cut was reviewed against the specification with its loops broken. The findings were repaired on the schematic first and then checked again on the extracted core, where the core takes part. Unless a row says otherwise, the figures below come from the whole ``.ci/run`` on a clean clone of commit 6ff8f4c, on the extracted core with 20 fixed-seed mismatch samples where the row has samples.
 
 .. list-table::
    :header-rows: 1
@@ -117,27 +117,27 @@ The landed first cut was reviewed against the specification with its loops broke
      - Buffer with 2 pF, loop broken at the gate of its inverting input: 37.6, 42.4 and 32.8 degrees at tt, slow and fast by double injection, while the closed-loop stab bench read 58.5 to 62.8 degrees.
      - serious
      - The stab bench breaks every loop where its feedback returns to a gate, in a copy of the signed-off netlist with a 0 V probe, and combines a voltage and a current injection (Middlebrook). The buffer's input pair is 14/2, its mirror and output devices 40/1, the nulling resistor 6.9 kohm and the Miller capacitor about 1.2 pF.
-     - stab bench and its tests (tests/stab.test), row buffer_pm: 73.8, 75.0 and 71.8 degrees at tt, slow and fast
+     - stab bench and its tests (tests/stab.test), row buffer_pm: 73.4, 74.5 and 71.4 degrees at tt, slow and fast
    * - C2
      - Conveyor X loop in common mode at slow: 57.1 degrees broken against 65.4 read from the closed loop.
      - moderate
      - The same loop-broken bench measures both conveyors in differential mode (opposite injections) and in common mode (equal injections), and prints the worse.
-     - stab bench, row conveyor_pm: 50.8 degrees at slow after the repairs of C3
+     - stab bench, row conveyor_pm: 53.8, 50.8 and 57.1 degrees at tt, slow and fast
    * - C3
      - Trimmed gain under mismatch at slow: -0.999%, because the M7 to M8 threshold mismatch drifts with gm/Id between 27 C and the corner.
      - serious
      - M7 and M8 are nfet_01v8 of 80 um2 (sixteen fingers of 5 um by 1 um), whose threshold mismatch is about 0.6 of the lvt device's for the same area. The X loop compensation follows (CC of 24 um by 24 um, rc of 12.5 kohm, six lead-lag units of 30 um by 30 um). Two larger sizes were tried before (M7 and M8 of W = 48, L = 3 and W = 40, L = 2), and both missed the settle row at slow after a re-enable.
-     - trim bench under mismatch, project row gain_mismatch: -0.28% to +0.50% at slow
+     - trim bench under mismatch, project row gain_mismatch: -0.30% to +0.32% at tt, -0.28% to +0.50% at slow, -0.42% to +0.36% at fast
    * - C4
      - CMRR under mismatch at slow: 71.7 dB. The tail current rose 187 nA per 100 mV of common mode, and the mismatch of ML1 and ML2 turned the tail change into an offset change (-24.5 uV of the -26.0 uV error).
      - serious
-     - The tail is three self-cascoded sinks biased from a local replica, so it no longer follows Y. The body effect of M1 and M2 is the remaining path, and the aim of 76 dB is not reached: 74.3 dB at slow on the schematic. A larger ML pair or M1 and M2 with their body on the tail in an isolated p-well are the next steps, and neither was built.
-     - cmrr bench under mismatch, row cmrr
+     - The tail is three self-cascoded sinks biased from a local replica, so it no longer follows Y. The body effect of M1 and M2 is the remaining path, and the aim of 76 dB is not reached: 74.6 dB at slow (77.2 at tt, 78.9 at fast). A larger ML pair or M1 and M2 with their body on the tail in an isolated p-well are the next steps, and neither was built.
+     - cmrr bench under mismatch, row cmrr: met, 74.6 dB worst
    * - C5
      - The bw bench ran at gain code 16 only, while code 31 has the lowest Z pole.
      - moderate
      - f3db_mhz is the worst of gain codes 0, 16 and 31.
-     - bw bench and its tests bw-code31-worse and bw-code0-worse, row bandwidth
+     - bw bench and its tests bw-code31-worse and bw-code0-worse, row bandwidth: 1.97 MHz at slow and -40 C
    * - C6
      - Noise 7.6 to 9.7 uVrms against the stretch row's 3, with no breakdown.
      - moderate

@@ -1,12 +1,12 @@
 Noise
 =====
 
-The input-referred noise of the enabled front end is taken from ``.noise`` over 10 Hz to 10 kHz, with the bridge arms kept silent because the bridge is the sensor. It is 10.36 uVrms at tt, against the stretch row's 3 uVrms. The row is printed and gates nothing.
+The input-referred noise of the enabled front end is taken from ``.noise`` over 10 Hz to 10 kHz, with the bridge arms kept silent because the bridge is the sensor. It is 10.29 uVrms at tt on the extracted core in the whole run of ``.ci/run`` on commit 6ff8f4c (9.14 at slow, 11.83 at fast), against the stretch row's 3 uVrms. The row is printed and gates nothing.
 
 Contributors
 ------------
 
-The table comes from one ngspice run of the noise bench deck that ``signoff sim signoff/haucia.toml noise --corner tt --schematic`` wrote at commit 559ce79, run again with a per-generator summary (``noise v(outp, outn) vsigp dec 20 10 10k 1``) and ``print all`` of the integrated plot. Each generator's integrated output noise was squared, summed per device and divided by the gain of 39.65. It is the schematic of the core, so that the device names read as in spice/. The rows below make 92% of the noise power.
+The table comes from one ngspice run of the noise bench deck that ``signoff sim signoff/haucia.toml noise --corner tt --schematic`` wrote at commit 559ce79, run again with a per-generator summary (``noise v(outp, outn) vsigp dec 20 10 10k 1``) and ``print all`` of the integrated plot. Each generator's integrated output noise was squared, summed per device and divided by the gain of 39.65. It is the schematic of the core, so that the device names read as in spice/, and it gives 10.36 uVrms in all. The rows below make 92% of the noise power.
 
 .. list-table::
    :header-rows: 1
