@@ -131,7 +131,7 @@ The landed first cut was reviewed against the specification with its loops broke
    * - C4
      - CMRR under mismatch at slow: 71.7 dB. The tail current rose 187 nA per 100 mV of common mode, and the mismatch of ML1 and ML2 turned the tail change into an offset change (-24.5 uV of the -26.0 uV error).
      - serious
-     - The tail is three self-cascoded sinks biased from a local replica, so it no longer follows Y. The body effect of M1 and M2 is the remaining path, and the aim of 76 dB is not reached: 74.6 dB at slow (77.2 at tt, 78.9 at fast). A larger ML pair or M1 and M2 with their body on the tail in an isolated p-well are the next steps, and neither was built.
+     - The tail is three self-cascoded sinks biased from a local replica, so it no longer follows Y. The body effect of M1 and M2 is the remaining path, and the aim of 76 dB is not reached: 74.6 dB at slow (77.2 at tt, 78.9 at fast). Three designs were run against the aim, each on 20 samples at slow: the self-cascoded tail with the first-cut M7 and M8 gave 73.2 dB (schematic), the tail with M7 and M8 of 144 um2 gave 76.5 dB (schematic) but missed the settle row and was withdrawn, and the tail with M7 and M8 of 80 um2 gives 74.3 dB on the schematic and 74.6 dB on the extracted core, which is the best figure that stands. A larger ML pair or M1 and M2 with their body on the tail in an isolated p-well are the next steps, and neither was built.
      - cmrr bench under mismatch, row cmrr: met, 74.6 dB worst
    * - C5
      - The bw bench ran at gain code 16 only, while code 31 has the lowest Z pole.
