@@ -5,18 +5,20 @@ CONFIGS := signoff/haucia.toml signoff/core.toml
 CROSSINGS := slow_high_supply fast_low_supply slow_low_passives fast_high_passives
 CROSSING_BENCHES := start stab trimrange wake
 
-.PHONY: sim test unit layout signoff crossings plots tools clean
+.PHONY: sim test unit layout signoff crossings plots model-params tools clean
 
 # whole front end waking at full-scale input, typical corner
 sim: tools layout
 	$(SIGNOFF) sim signoff/haucia.toml wake --corner tt
 
-test: tools unit layout signoff
+test: tools unit model-test layout signoff
 
 unit:
 	tclsh tests/trim.test
 	tclsh tests/benches.test
 	tclsh tests/stab.test
+	tclsh tests/model.test
+	$(DATASHEET_PYTHON) datasheet/test_tables.py
 
 # the drawn core, built from its script; never committed
 layout: build/layout/core.gds
@@ -50,13 +52,21 @@ crossings: tools layout
 plots: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
 
-# tclsh comes from Debian; ngspice, magic, signoff and the kit come with the machine
+# the typical corner's model parameters, from the model bench's own block runs
+model-params: tools layout
+	$(SIGNOFF) sim signoff/haucia.toml model --corner tt
+	cp build/signoff/haucia.sim.model/spec/model/tt/haucia.params model/haucia_tt.params
+
+# tclsh comes from Debian; ngspice, magic, Icarus, signoff and the kit come with the machine
 tools:
 	@command -v tclsh >/dev/null || { apt-get update -qq && apt-get install -y -qq tcl; }
-	@for tool in tclsh ngspice magic $(SIGNOFF); do \
+	@for tool in tclsh ngspice magic iverilog vvp $(DATASHEET_PYTHON) $(SIGNOFF); do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT does not hold sky130A" >&2; exit 1; }
 
 clean:
 	rm -rf build
+
+include model/model.mk
+include datasheet/datasheet.mk

@@ -2,17 +2,10 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root trim trim.tcl]
+source [file join $root benches netlist.tcl]
 
 namespace eval trimbench {
     variable fullscale 0.010
-}
-
-# whether a netlist file defines a subcircuit
-proc trimbench::defines {path name} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s" $text
 }
 
 # zero, positive and negative full-scale readings at one set of codes
@@ -20,13 +13,7 @@ proc trimbench::deck {root codes at_trim} {
     variable fullscale
     lassign $codes gain_code offset_code
     set half [expr {$fullscale / 2}]
-    set lines [list "haucia trim readings" \
-        ".include $::env(SIGNOFF_HEADER)" \
-        ".include $::env(SIGNOFF_NETLIST)"]
-    # a drawn core comes in the netlist itself, extracted
-    if {![defines $::env(SIGNOFF_NETLIST) core]} {
-        lappend lines ".include [file join $root spice core.spice]"
-    }
+    set lines [list "haucia trim readings" {*}[netlist::includes $root]]
     lappend lines ".include [file join $root spice haucia.spice]" \
         ".include [file join $root benches fixture.spice]"
     if {$at_trim} {

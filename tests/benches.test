@@ -207,13 +207,13 @@ proc netlist {text} {
 }
 
 test defines-core {an extracted core in the netlist is found, in either case} -body {
-    list [trimbench::defines [netlist "* extracted\n.SUBCKT core INP INN\n.ends"] core] \
-        [trimbench::defines [netlist ".subckt bias VDD\n.ends\n.subckt core INP INN\n.ends"] core]
+    list [netlist::defines [netlist "* extracted\n.SUBCKT core INP INN\n.ends"] core] \
+        [netlist::defines [netlist ".subckt bias VDD\n.ends\n.subckt core INP INN\n.ends"] core]
 } -result {1 1}
 
 test defines-other {a netlist of leaf blocks or of a longer name has no core} -body {
-    list [trimbench::defines [netlist ".subckt conveyor Y X\n.ends\n.subckt core_resistors XP XN\n.ends"] core] \
-        [trimbench::defines [netlist "xcore INP INN core\n"] core]
+    list [netlist::defines [netlist ".subckt conveyor Y X\n.ends\n.subckt core_resistors XP XN\n.ends"] core] \
+        [netlist::defines [netlist "xcore INP INN core\n"] core]
 } -result {0 0}
 
 file delete -force $scratch
