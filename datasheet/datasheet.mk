@@ -2,6 +2,7 @@ SIGNOFF ?= signoff
 DATASHEET_PYTHON ?= /usr/bin/python3
 VALUES ?= build/signoff/haucia/spec/values.csv
 CORE_VALUES ?= build/signoff/core/spec/values.csv
+MODEL_PARAMS ?= build/signoff/haucia/spec/model
 SWEEPS ?= build/sweeps
 DATASHEET_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)
 CURVES_RUN ?= signoff sim of the datasheet decks at commit $(DATASHEET_COMMIT)
@@ -20,7 +21,7 @@ datasheet: datasheet-inputs datasheet-python $(WAKE_TRACES) $(RESPONSES) $(DATAS
 	test -d $(SWEEPS) || $(MAKE) -f $(firstword $(MAKEFILE_LIST)) sweeps
 	mkdir -p $(DATASHEET_OUT)
 	$(DATASHEET_PYTHON) datasheet/tables.py --values $(VALUES) --core-values $(CORE_VALUES) \
-		--run "$(RUN)" --out $(DATASHEET_OUT)
+		--model-params $(MODEL_PARAMS) --run "$(RUN)" --out $(DATASHEET_OUT)
 	$(DATASHEET_PYTHON) datasheet/plots.py --data $(DATASHEET_DATA) --sweeps $(SWEEPS) --values $(VALUES) \
 		--run "$(RUN)" --curves-run "$(CURVES_RUN)" --sweeps-run "$(SWEEPS_RUN)" --out $(DATASHEET_OUT)
 	@large=$$(find $(DATASHEET_OUT) -name '*.png' -size +100k); \

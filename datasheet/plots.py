@@ -185,20 +185,6 @@ def offset_code(sweeps, entries, out):
     save(figure, out / "offset_code.png")
 
 
-def linearity(sweeps, out):
-    model = read_csv(sweeps / "linearity.csv", ["gain_code", "vin_mv", "out_v", "error_pct"])
-    figure, axis = plt.subplots(figsize=(6.4, 3.4))
-    for code in sorted(set(model["gain_code"])):
-        index = [i for i, value in enumerate(model["gain_code"]) if value == code]
-        axis.plot([model["vin_mv"][i] for i in index], [model["error_pct"][i] for i in index],
-                  marker=".", label=f"gain code {int(code)}")
-    axis.set_xlabel("differential input (mV)")
-    axis.set_ylabel("error from the best line (% of 0.8 V)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    save(figure, out / "linearity.png")
-
-
 def response(data, out):
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     for code in (0, 16, 31):
@@ -276,7 +262,8 @@ def main(argv=None):
         mismatch(entries, out)
         gain_code(sweeps, entries, out)
         offset_code(sweeps, entries, out)
-        linearity(sweeps, out)
+        # read for its format only, since the model is linear and the summary gives its checks
+        read_csv(sweeps / "linearity.csv", ["gain_code", "vin_mv", "out_v", "error_pct"])
     except InputError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
@@ -298,7 +285,6 @@ def main(argv=None):
         "offset_code": "Input-referred offset correction against offset code, relative to code 32. The line is the "
                        f"model ({arguments.sweeps_run}), the circles are the transistor points of offset codes 0 and "
                        f"63 from the trimrange rows ({TRANSISTORS}, {arguments.run}).",
-        "linearity": f"Output error against differential input at three gain codes, from the model ({arguments.sweeps_run}).",
     }
     for name, caption in captions.items():
         (out / f"{name}.rst").write_text(figure_text(out.name, name, caption, generator))

@@ -225,13 +225,19 @@ ngspice has no periodic noise analysis, so the noise of the duty-cycled front en
 Real-number model
 -----------------
 
-model/haucia.sv is a real-number SystemVerilog model of the front end. It covers the gain at each gain code, the offset correction at each offset code, the bandwidth and the wake-up after EN rises. Its parameters are written by benches/model.tcl from block runs at each corner, and the typical-corner file model/haucia_tt.params is committed. The model row of the table holds the model's output 3 us after enable within ±0.5% of 0.8 V of the transistors.
+model/haucia.sv is a real-number SystemVerilog model of the front end. It covers the gain at each gain code, the offset correction at each offset code, the bandwidth and the wake-up after EN rises. Its parameters are written by benches/model.tcl from block runs at each corner, and the typical-corner file model/haucia_tt.params is committed. The model row of the table holds the model's output 3 us after enable within ±0.5% of 0.8 V of the transistors, at the mid codes and at gain code 31 with offset code 63, both at +10 mV.
+
+The static outputs follow from the parameters below. The differential gain is 2 RZ(G) alpha beta / RX times the buffer gain. The DAC sinks O Iu from ZSP and (64 - O) Iu from ZSN, so the correction at the input is about (O - 32) Iu RX, and Iu and the pedestal scale with VREF. The core and each buffer add one real pole, and the output starts to rise a wake delay after EN, with the wake time constant.
+
+.. include:: datasheet/model_parameters.rst
+
+The core's response peaks by about 3 dB near 1.3 MHz, which the two real poles do not reproduce, and neither do they reproduce the overshoot of the wake curves. The wake delay comes from the DAC's own run and is shorter than that of the transistors at the slow corner (650 ns in the table above, against about 1 us in the wake curves). Neither affects the output 3 us after enable, which the model row compares.
 
 ``make sweeps`` runs the model at every gain code and offset code and at inputs across full scale, and records every result, failures included. The gain and offset curves above draw the model's sweeps, and the results are listed below.
 
 .. include:: datasheet/sweeps.rst
 
-.. include:: datasheet/linearity.rst
+The model is linear apart from the clamps of its outputs to the supply, so its linearity sweep shows that no output clips from -12 to +12 mV, and says nothing of the transistors' distortion, which the thd row gives. The bar of 0.1% of 0.8 V on the linearity checks is the settle row's share and is not a limit of the specification.
 
 How this datasheet is made
 --------------------------

@@ -152,3 +152,12 @@ Large M7 and M8 and the wake
 
 Trim reading out of its window
    On the extracted core with the first-cut M7 and M8, the trim bench refused a full-scale reading of 0.702 V at tt in one mismatch sample. The M7 to M8 mismatch at 10 uA put that sample's Z common mode 77 mV high. The larger M7 and M8 bring the common-mode spread at tt from about 22 mV to 14 mV one sigma (schematic, 20 samples).
+
+Model
+-----
+
+Readings split by ngspice notes
+   The first model bench read its block runs from one stream of ngspice output. At gain code 18 a note on gmin stepping, which ngspice writes to stderr unbuffered, landed inside a printed value, and the reader refused the line. The bench now keeps stderr in its own file and checks both for errors.
+
+Values printed with six digits
+   Values echoed with ``$&`` carry six significant digits. On the X nodes near 0.95 V that leaves 1 uV of resolution against a 10 mV difference, too coarse for the conveyor's voltage transfer. The bench prints the vectors with ``print``, which gives the ten digits set in the run's .spiceinit.
