@@ -21,6 +21,22 @@ TARGET_GAIN = 40.0
 SUMMARY = re.compile(r"^(?P<verdict>PASS|FAIL) (?P<check>[A-Za-z0-9_]+): (?P<detail>.+)$")
 
 
+def columns_of(path, names, rows, separator):
+    columns = {name: [] for name in names}
+    for number, fields in rows:
+        if len(fields) != len(names):
+            raise InputError(f"{path}:{number}: {len(fields)} fields, not {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise InputError(f"{path}:{number}: cannot read '{separator.join(fields)}'") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    if not columns[names[0]]:
+        raise InputError(f"{path}: no data")
+    return columns
+
+
 def read_columns(path, names):
     path = Path(path)
     if not path.is_file():
@@ -28,22 +44,8 @@ def read_columns(path, names):
     lines = path.read_text().splitlines()
     if not lines or lines[0].split() != names:
         raise InputError(f"{path}:1: the columns are not {' '.join(names)}")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise InputError(f"{path}:{number}: {len(fields)} columns, not {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise InputError(f"{path}:{number}: cannot read '{line.strip()}'") from None
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    if not columns[names[0]]:
-        raise InputError(f"{path}: no data")
-    return columns
+    rows = [(number, line.split()) for number, line in enumerate(lines[1:], start=2) if line.split()]
+    return columns_of(path, names, rows, " ")
 
 
 def read_csv(path, names):
@@ -55,19 +57,7 @@ def read_csv(path, names):
                  if fields and not fields[0].startswith("#")]
     if not lines or [name.strip() for name in lines[0][1]] != names:
         raise InputError(f"{path}: the header is not {','.join(names)}")
-    columns = {name: [] for name in names}
-    for number, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise InputError(f"{path}:{number}: {len(fields)} fields, not {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise InputError(f"{path}:{number}: cannot read '{','.join(fields)}'") from None
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    if not columns[names[0]]:
-        raise InputError(f"{path}: no data")
-    return columns
+    return columns_of(path, names, lines[1:], ",")
 
 
 def read_summary(path):
