@@ -247,6 +247,6 @@ The tables and curves in doc/datasheet/ are generated and are not edited by hand
 .. code-block:: text
 
    make datasheet VALUES=build/signoff/haucia/spec/values.csv \
-       CORE_VALUES=build/signoff/core/spec/values.csv RUN="signoff run of commit 6ff8f4c"
+       CORE_VALUES=build/signoff/core/spec/values.csv RUN="signoff run of commit 4400e86"
 
 ``python3 datasheet/test_tables.py`` tests the table generator on the inputs in tests/cases/.
