@@ -2,6 +2,7 @@ haucia differential bandwidth
 
 .include spice/core.spice
 .include spice/haucia.spice
+.include benches/defaults.spice
 .include benches/fixture.spice
 .param acp=0.5 acn=-0.5
 

@@ -2,6 +2,7 @@ haucia common-mode rejection at dc
 
 .include spice/core.spice
 .include spice/haucia.spice
+.include benches/defaults.spice
 .include benches/fixture.spice
 
 vdd_src vdd_pin 0 {vdd}

@@ -5,6 +5,7 @@ haucia core at full-scale input, mid codes
 .include spice/trim_dac.spice
 .include spice/buffer.spice
 .include spice/haucia.spice
+.include benches/defaults.spice
 .include benches/fixture.spice
 .param vin=0.010
 

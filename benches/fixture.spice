@@ -1,6 +1,6 @@
 * pins, bridge and loads around xdut; the deck supplies vdd_pin, en_pin and exc
+* the stimulus parameters come from defaults.spice, included ahead of signoff's header
 
-.param gcode=16 ocode=32 vin=0 acp=0 acn=0 sinamp=0 sinfreq=10k sindelay=0 bridge_noise=1
 .func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
 
 * bridge arms, two moved by delta for a differential input of vin at any excitation

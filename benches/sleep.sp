@@ -2,6 +2,7 @@ haucia disabled supply current
 
 .include spice/core.spice
 .include spice/haucia.spice
+.include benches/defaults.spice
 .include benches/fixture.spice
 
 * power-up with EN held low

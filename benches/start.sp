@@ -2,6 +2,7 @@ haucia start-up from a supply ramp and from enable edges
 
 .include spice/core.spice
 .include spice/haucia.spice
+.include benches/defaults.spice
 .include benches/fixture.spice
 
 * supply ramp with EN high, EN edge after 20 us low, 100 ns pulse and re-enable 1 us later,

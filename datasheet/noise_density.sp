@@ -2,6 +2,7 @@ haucia input-referred noise density, 10 Hz to 10 kHz
 
 .include spice/core.spice
 .include spice/haucia.spice
+.include benches/defaults.spice
 .include benches/fixture.spice
 * the bridge is the sensor, so its arms are kept out of the amplifier's noise
 .param acp=1 bridge_noise=0

@@ -2,6 +2,7 @@ haucia wake trace at full-scale input, mid codes
 
 .include spice/core.spice
 .include spice/haucia.spice
+.include benches/defaults.spice
 .include benches/fixture.spice
 .param vin=0.010
 
