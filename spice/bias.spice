@@ -60,4 +60,16 @@ xm11b FOLD PB STACKF VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32
 xm12 PCAS PCAS FOLD FOLD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ m10 replica at 5 uA
 xrpcas PCAS VSS VSS sky130_fd_pr__res_high_po_0p35 l=74.13  $ 75 kohm, FOLD near 1.0 V
 
+* wire loads, metal1 at 0.085 ff/um over the route length beside each
+CwENB ENB VSS 13f  $ 150 um
+CwMIRROR MIRROR VSS 5.1f  $ 60 um
+CwDEGENERATE DEGENERATE VSS 3.4f  $ 40 um
+CwSENSE SENSE VSS 1.7f  $ 20 um
+CwSTACKN STACKN VSS 0.85f  $ 10 um
+CwREPLICAN REPLICAN VSS 0.85f  $ 10 um
+CwCASCODEN CASCODEN VSS 2.6f  $ 30 um
+CwCASCODEP CASCODEP VSS 2.6f  $ 30 um
+CwSTACKF STACKF VSS 0.85f  $ 10 um
+CwFOLD FOLD VSS 1.7f  $ 20 um
+
 .ends bias

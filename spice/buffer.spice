@@ -27,4 +27,10 @@ XMP3 OUT PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 
 xrz first nulling VSS sky130_fd_pr__res_high_po_0p35 l=6 $ 6.9 kohm, zero in the left half plane
 XCC nulling OUT sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about 1.2 pf, 68 degrees into 2 pf at ff
 
+* wire loads, metal1 at 0.085 ff/um over the route length beside each
+Cwtail tail VSS 3.4f  $ 40 um
+Cwmirror mirror VSS 3.4f  $ 40 um
+Cwfirst first VSS 6.8f  $ 80 um
+Cwnulling nulling VSS 1.7f  $ 20 um
+
 .ends buffer

@@ -3,6 +3,11 @@
 xcascode D NCAS drain VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ wide for vgs, sink drain near 0.45 v
 xupper drain UNIT middle VSS sky130_fd_pr__nfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ strong inversion at 100 na
 xlower middle UNIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ l=16 is the model's safe bound, so two in series
+
+* wire loads, metal1 at 0.085 ff/um over the route length beside each
+Cwdrain drain VSS 0.26f  $ 3 um
+Cwmiddle middle VSS 0.26f  $ 3 um
+
 .ends dac_unit
 
 .subckt dac_units2 D UNIT NCAS VSS
@@ -38,12 +43,21 @@ xbuffern bitp bitn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xbufferp bitp bitn VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsteerp ZSP bitp D VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ l=0.5 for low leakage when off
 xsteern ZSN bitn D VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads, metal1 at 0.085 ff/um over the route length beside each
+Cwbitn bitn VSS 0.85f  $ 10 um
+Cwbitp bitp VSS 0.85f  $ 10 um
+
 .ends dac_steer
 
 * strings of the unit resistor, the geometry of RZ and RX
 .subckt dac_rstring2 A B VSS
 xfirst A middle VSS sky130_fd_pr__res_high_po_1p41 l=1.69
 xsecond middle B VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+
+* wire loads, metal1 at 0.085 ff/um over the route length beside each
+Cwmiddle middle VSS 0.26f  $ 3 um
+
 .ends dac_rstring2
 
 .subckt dac_rstring8 A B VSS
@@ -51,6 +65,12 @@ xfirst A middle1 VSS dac_rstring2
 xsecond middle1 middle2 VSS dac_rstring2
 xthird middle2 middle3 VSS dac_rstring2
 xfourth middle3 B VSS dac_rstring2
+
+* wire loads, metal1 at 0.085 ff/um over the route length beside each
+Cwmiddle1 middle1 VSS 0.51f  $ 6 um
+Cwmiddle2 middle2 VSS 0.51f  $ 6 um
+Cwmiddle3 middle3 VSS 0.51f  $ 6 um
+
 .ends dac_rstring8
 
 .subckt dac_rstring32 A B VSS
@@ -58,12 +78,22 @@ xfirst A middle1 VSS dac_rstring8
 xsecond middle1 middle2 VSS dac_rstring8
 xthird middle2 middle3 VSS dac_rstring8
 xfourth middle3 B VSS dac_rstring8
+
+* wire loads, metal1 at 0.085 ff/um over the route length beside each
+Cwmiddle1 middle1 VSS 1.7f  $ 20 um
+Cwmiddle2 middle2 VSS 1.7f  $ 20 um
+Cwmiddle3 middle3 VSS 1.7f  $ 20 um
+
 .ends dac_rstring32
 
 * tail bias stack of NB units
 .subckt dac_stack2 D NB S VSS
 xupper D NB middle VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ nb unit
 xlower middle NB S VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire loads, metal1 at 0.085 ff/um over the route length beside each
+Cwmiddle middle VSS 0.26f  $ 3 um
+
 .ends dac_stack2
 
 .subckt dac_stack8 D NB S VSS
@@ -71,6 +101,12 @@ xfirst D NB middle1 VSS dac_stack2
 xsecond middle1 NB middle2 VSS dac_stack2
 xthird middle2 NB middle3 VSS dac_stack2
 xfourth middle3 NB S VSS dac_stack2
+
+* wire loads, metal1 at 0.085 ff/um over the route length beside each
+Cwmiddle1 middle1 VSS 0.68f  $ 8 um
+Cwmiddle2 middle2 VSS 0.68f  $ 8 um
+Cwmiddle3 middle3 VSS 0.68f  $ 8 um
+
 .ends dac_stack8
 
 * replica diodes for the unit precharge
@@ -180,6 +216,35 @@ xreplica11 replica VSS dac_replica4
 * The tie is an nmos only, so its gate sits 0.7 V under its source once released and leaks nothing into the unit line.
 xtieunit unit start replica VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, 12 pf in about 10 ns
 
-CwUNIT unit VSS 40f
+* wire loads, metal1 at 0.085 ff/um over the route length beside each
+Cwunit unit VSS 40f  $ 470 um across every sink
+Cwtailbias tailbias VSS 5.1f  $ 60 um
+Cwtailstack tailstack VSS 0.43f  $ 5 um
+Cwtail tail VSS 1.7f  $ 20 um
+Cwinleft inleft VSS 2.6f  $ 30 um
+Cwinright inright VSS 2.6f  $ 30 um
+Cwturn turn VSS 1.7f  $ 20 um
+Cwpedestal pedestal VSS 0.85f  $ 10 um
+Cwrref_top rref_top VSS 3.4f  $ 40 um
+Cwrref1 rref1 VSS 0.43f  $ 5 um
+Cwrref2 rref2 VSS 0.85f  $ 10 um
+Cwrref3 rref3 VSS 0.85f  $ 10 um
+Cwrref4 rref4 VSS 0.43f  $ 5 um
+Cwrref5 rref5 VSS 0.43f  $ 5 um
+Cwrref6 rref6 VSS 0.43f  $ 5 um
+Cwrref7 rref7 VSS 0.26f  $ 3 um
+Cwunitcopy unitcopy VSS 0.85f  $ 10 um
+Cwbit0 bit0 VSS 3.4f  $ 40 um
+Cwbit1 bit1 VSS 3.4f  $ 40 um
+Cwbit2 bit2 VSS 3.4f  $ 40 um
+Cwbit3 bit3 VSS 3.4f  $ 40 um
+Cwbit4 bit4 VSS 3.4f  $ 40 um
+Cwbit5 bit5 VSS 3.4f  $ 40 um
+Cwstanding standing VSS 0.85f  $ 10 um
+Cwsense sense VSS 1.7f  $ 20 um
+Cwrearm rearm VSS 0.85f  $ 10 um
+Cwstart start VSS 3.4f  $ 40 um
+Cwfeed feed VSS 2.6f  $ 30 um
+Cwreplica replica VSS 5.1f  $ 60 um
 
 .ends trim_dac
