@@ -1,9 +1,20 @@
 # stab bench: every loop broken where its feedback returns to a gate, double injection
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches netlist.tcl]
 
 namespace eval stab {
     variable sweep "dec 40 1 2g"
+
+    # differential inputs of each gain resistor, full scale of its range and zero
+    variable inputs {zero 0 positive 0.010 negative -0.010}
+    variable range2_inputs {zero 0 positive 0.004 negative -0.004}
+
+    # RX scaled from 6 units to 2.5 for the second gain range, unit by unit, so that every
+    # node of RX and its parasitics stay in place: each unit becomes twelve parallel
+    # strings of five units
+    variable standin_strings 12
+    variable standin_length 5
 
     # loop name, then each probe as instance path, tag and injection sign
     variable schematic_loops {
@@ -35,6 +46,24 @@ proc stab::lines {text} {
     return $lines
 }
 
+# words of a subcircuit instance line in lower case up to its model, and the model's index
+proc stab::instance {line} {
+    regsub {\s\$.*$} $line "" line
+    regsub -all {\s*=\s*} $line "=" line
+    set words [regexp -all -inline {\S+} [string tolower $line]]
+    if {[string index [lindex $words 0] 0] ne "x"} {
+        return {}
+    }
+    set model_index [expr {[llength $words] - 1}]
+    for {set index 1} {$index < [llength $words]} {incr index} {
+        if {[string first = [lindex $words $index]] >= 0} {
+            set model_index [expr {$index - 1}]
+            break
+        }
+    }
+    list $words $model_index
+}
+
 # drain, gate, source, bulk and model of a MOS line in lower case, or "" for any other line
 # A kit MOS is a subcircuit instance (X name d g s b model params), so the model is
 # the last word before the parameters, and only four-terminal fets count.
@@ -44,13 +73,7 @@ proc stab::device {line} {
     set words [regexp -all -inline {\S+} [string tolower $line]]
     switch -- [string index [lindex $words 0] 0] {
         x {
-            set model_index [expr {[llength $words] - 1}]
-            for {set index 1} {$index < [llength $words]} {incr index} {
-                if {[string first = [lindex $words $index]] >= 0} {
-                    set model_index [expr {$index - 1}]
-                    break
-                }
-            }
+            lassign [instance $line] words model_index
             if {$model_index != 5 || ![string match *fet* [lindex $words 5]]} {
                 return ""
             }
@@ -69,6 +92,15 @@ proc stab::device {line} {
 
 proc stab::gate {line} {
     lindex [device $line] 1
+}
+
+# both ends of a unit resistor line, or "" for any other line
+proc stab::resistor {line} {
+    lassign [instance $line] words model_index
+    if {$model_index != 4 || ![string match *res_high_po* [lindex $words 4]]} {
+        return ""
+    }
+    lrange $words 1 2
 }
 
 # first and last line index of every subcircuit, by lower-case name
@@ -123,21 +155,118 @@ proc stab::find {lines subckts subckt net} {
     return $matches
 }
 
-# break points as subcircuit, gate net and tag; the drawn core holds both X loops itself
+# the unit resistors of RX in the core, as line indices in order from xp to xn
+# RX is the chain of unit resistors that joins xp to xn. Branches that end at a net no
+# other unit reaches (a load hung on the chain) are not part of it.
+proc stab::rx_chain {lines subckts} {
+    if {![dict exists $subckts core]} {
+        error "netlist holds no subckt core"
+    }
+    lassign [dict get $subckts core] first last
+    set ends [dict create]
+    set degree [dict create]
+    for {set index $first} {$index <= $last} {incr index} {
+        set nets [resistor [lindex $lines $index]]
+        if {[llength $nets] != 2 || [lindex $nets 0] eq [lindex $nets 1]} continue
+        dict set ends $index $nets
+        foreach net $nets {
+            dict incr degree $net
+        }
+    }
+    set pruned 1
+    while {$pruned} {
+        set pruned 0
+        dict for {index nets} $ends {
+            foreach net $nets {
+                if {$net ni {xp xn} && [dict get $degree $net] == 1} {
+                    dict unset ends $index
+                    foreach other $nets {
+                        dict incr degree $other -1
+                    }
+                    set pruned 1
+                    break
+                }
+            }
+        }
+    }
+
+    set chain {}
+    set net xp
+    while {$net ne "xn"} {
+        set next {}
+        dict for {index nets} $ends {
+            if {$net in $nets} {
+                lappend next $index
+            }
+        }
+        if {[llength $next] != 1} {
+            error "RX is not one chain of unit resistors from xp to xn at net $net"
+        }
+        set index [lindex $next 0]
+        lappend chain $index
+        set net [lindex [lsearch -inline -exact -not -all [dict get $ends $index] $net] 0]
+        dict unset ends $index
+        if {$net eq ""} {
+            error "RX is not one chain of unit resistors from xp to xn"
+        }
+    }
+    return $chain
+}
+
+# copy of the netlist lines with RX scaled to 2.5 units
+proc stab::scale_rx {lines} {
+    variable standin_strings
+    variable standin_length
+    set chain [rx_chain $lines [subckts $lines]]
+    if {[llength $chain] != 6} {
+        error "RX holds [llength $chain] units where 6 were expected"
+    }
+    set replaced [dict create]
+    set count 0
+    foreach index $chain {
+        set original [regexp -all -inline {\S+} [lindex $lines $index]]
+        lassign [lrange $original 1 3] first second body
+        set tail [lrange $original 4 end]
+        set units {}
+        for {set string 0} {$string < $standin_strings} {incr string} {
+            set from $first
+            for {set unit 1} {$unit <= $standin_length} {incr unit} {
+                set to [expr {$unit == $standin_length ? $second : "stab_rx_${count}_${string}_$unit"}]
+                lappend units "xstab_rx_${count}_${string}_$unit $from $to $body [join $tail]"
+                set from $to
+            }
+        }
+        dict set replaced $index $units
+        incr count
+    }
+    set scaled {}
+    set index 0
+    foreach line $lines {
+        if {[dict exists $replaced $index]} {
+            lappend scaled {*}[dict get $replaced $index]
+        } else {
+            lappend scaled $line
+        }
+        incr index
+    }
+    return $scaled
+}
+
+# break points as subcircuit, gate net and tag
+# The schematic core holds its X loops in the conveyor cell, the extracted core in itself.
 proc stab::breaks {subckts} {
-    if {[dict exists $subckts core]} {
-        set conveyor {{core xp xp} {core xn xn}}
-    } else {
+    if {[dict exists $subckts conveyor]} {
         set conveyor {{conveyor x x}}
+    } else {
+        set conveyor {{core xp xp} {core xn xn}}
     }
     concat $conveyor {{buffer out out} {trim_dac rref_top ref}}
 }
 
-# copy of the netlist with a 0 V probe and a current injection at every break point
+# copy of the netlist lines with a 0 V probe and a current injection at every break point
 # The gate moves to a new node stab_TAG, the probe runs from it back to the old net,
 # and the injection enters the old net.
-proc stab::probe {text} {
-    set lines [lines $text]
+proc stab::probe {lines} {
     set subckts [subckts $lines]
     set inserts [dict create]
     foreach point [breaks $subckts] {
@@ -167,48 +296,61 @@ proc stab::probe {text} {
         lappend probed $line
         incr index
     }
-    list [join $probed \n] [dict exists $subckts core]
+    list [join $probed \n] [dict exists $subckts conveyor]
 }
 
-# one deck with two ac runs a loop, each written to its own file
-proc stab::deck {root netlist has_core loops} {
+# one deck: at each input, two ac runs a loop and one closed-loop run, each written to
+# its own file
+proc stab::deck {root netlist name loops inputs} {
     variable sweep
-    set lines [list "haucia loops broken at their gates" \
-        ".include $::env(SIGNOFF_HEADER)" \
-        ".include $netlist"]
-    if {!$has_core} {
-        lappend lines ".include [file join $root spice core.spice]"
-    }
-    lappend lines ".include [file join $root spice haucia.spice]" \
+    set includes [netlist::includes $root]
+    lset includes end ".include $netlist"
+    set lines [list "haucia loops broken at their gates" {*}$includes \
+        ".include [file join $root spice haucia.spice]" \
         ".include [file join $root benches fixture.spice]" \
         "vdd_src vdd_pin 0 {vdd}" \
         "ven en_pin 0 {vdd}" \
         "vexc_src exc 0 {vexc}" \
         ".control" \
         "set wr_singlescale" \
-        "set wr_vecnames"
-    dict for {loop probes} $loops {
-        foreach run {v i} {
-            set vectors {}
-            foreach probe $probes {
-                lassign $probe path tag sign
-                lappend lines "alter @$run.$path.${run}stab_$tag\[acmag\]=$sign"
-                lappend vectors "v($path.stab_$tag)" "v.$path.vstab_$tag#branch"
-            }
-            lappend lines "destroy all" "ac $sweep" \
-                "wrdata [data_file $loop $run] [join $vectors]"
-            foreach probe $probes {
-                lassign $probe path tag sign
-                lappend lines "alter @$run.$path.${run}stab_$tag\[acmag\]=0"
+        "set wr_vecnames"]
+    dict for {input vin} $inputs {
+        lappend lines "alterparam vin=$vin" "reset"
+        dict for {loop probes} [input_loops $loops $input] {
+            foreach run {v i} {
+                set vectors {}
+                foreach probe $probes {
+                    lassign $probe path tag sign
+                    lappend lines "alter @$run.$path.${run}stab_$tag\[acmag\]=$sign"
+                    lappend vectors "v($path.stab_$tag)" "v.$path.vstab_$tag#branch"
+                }
+                lappend lines "destroy all" "ac $sweep" \
+                    "wrdata [data_file $name $input $loop $run] [join $vectors]"
+                foreach probe $probes {
+                    lassign $probe path tag sign
+                    lappend lines "alter @$run.$path.${run}stab_$tag\[acmag\]=0"
+                }
             }
         }
+        lappend lines "alter @vsigp\[acmag\]=0.5" "alter @vsign\[acmag\]=0.5" \
+            "alter @vsign\[acphase\]=180" "destroy all" "ac $sweep" \
+            "wrdata [data_file $name $input closed x] v(inp) v(inn) v(xdut.xcore.xp) v(xdut.xcore.xn)" \
+            "alter @vsigp\[acmag\]=0" "alter @vsign\[acmag\]=0" "alter @vsign\[acphase\]=0"
     }
     lappend lines ".endc" ".end"
     join $lines \n
 }
 
-proc stab::data_file {loop run} {
-    file join $::env(SIGNOFF_DIR) stab_${loop}_$run.txt
+# the trim reference loop does not see the input, so it runs at zero input only
+proc stab::input_loops {loops input} {
+    if {$input ne "zero"} {
+        dict unset loops iref
+    }
+    return $loops
+}
+
+proc stab::data_file {name input loop run} {
+    file join $::env(SIGNOFF_DIR) stab_${name}_${input}_${loop}_$run.txt
 }
 
 # frequency and complex columns of a wrdata file
@@ -310,10 +452,22 @@ proc stab::response {voltage_rows current_rows signs} {
     return $response
 }
 
-# low-frequency gain in dB, unity crossing and phase margin of a loop gain
+# distance of a phase from the nearest odd multiple of 180 degrees, signed so that a
+# lag short of it is positive
+proc stab::lag_margin {phase} {
+    expr {$phase + 180 - 360 * round(($phase + 180) / 360.0)}
+}
+
+# low-frequency gain in dB, unity crossing, phase margin there, and the least margin
+# wherever the loop gain is above unity (in band)
+# The phase is followed continuously. Each time it passes an odd multiple of 180
+# degrees with the gain above unity the plot crosses the real axis left of -1, and
+# crossings that do not cancel are a net encirclement, which fails.
 proc stab::margin {response} {
     set previous ""
     set turns 0
+    set encirclement 0
+    set crossings {}
     foreach point $response {
         lassign $point frequency gain
         lassign $gain re im
@@ -327,6 +481,7 @@ proc stab::margin {response} {
                 error "loop phase [format %.1f $phase] deg at [format %g $frequency] Hz: the feedback is not negative"
             }
             set low_db [expr {20 * log10($magnitude)}]
+            set inband [lag_margin $phase]
         } else {
             lassign $previous last_frequency last_magnitude last_phase
             set phase [expr {$phase + 360 * $turns}]
@@ -338,88 +493,173 @@ proc stab::margin {response} {
                 set phase [expr {$phase + 360}]
                 incr turns
             }
-            if {$magnitude < 1} {
+
+            # the part of this step that lies above unity
+            set end_phase $phase
+            if {($last_magnitude > 1) != ($magnitude > 1)} {
                 set share [expr {log($last_magnitude) / (log($last_magnitude) - log($magnitude))}]
+                set end_phase [expr {$last_phase + $share * ($phase - $last_phase)}]
                 set crossing [expr {exp(log($last_frequency) + $share * (log($frequency) - log($last_frequency)))}]
-                set margin [expr {180 + $last_phase + $share * ($phase - $last_phase)}]
-                # A phase that rises by a turn comes from a pair of right half plane poles of
-                # an inner loop left closed, so only a lag is read as margin.
-                while {$margin > 180} {
-                    set margin [expr {$margin - 360}]
-                }
-                return [dict create low_db $low_db crossing $crossing margin $margin]
+                lappend crossings $crossing [lag_margin $end_phase]
+                set inband [expr {min($inband, [lag_margin $end_phase])}]
+            }
+            if {$last_magnitude > 1} {
+                set encirclement [expr {$encirclement + entier(floor(($end_phase + 180) / 360.0))
+                    - entier(floor(($last_phase + 180) / 360.0))}]
+            }
+            if {$magnitude > 1} {
+                set inband [expr {min($inband, [lag_margin $phase])}]
             }
         }
         set previous [list $frequency $magnitude $phase]
     }
-    error "loop gain does not reach unity below [format %g [lindex $response end 0]] Hz"
+    if {![llength $crossings]} {
+        error "loop gain does not reach unity below [format %g [lindex $response end 0]] Hz"
+    }
+    if {$encirclement != 0} {
+        error "the loop encircles -1 ($encirclement net turns of its phase past -180 deg above unity gain)"
+    }
+    set margin ""
+    foreach {crossing lag} $crossings {
+        if {$margin eq "" || $lag < $margin} {
+            set margin $lag
+            set at $crossing
+        }
+    }
+    dict create low_db $low_db crossing $at margin $margin inband $inband
 }
 
-proc stab::simulate {root} {
-    set channel [open $::env(SIGNOFF_NETLIST)]
-    set text [read $channel]
-    close $channel
-    lassign [probe $text] probed has_core
-    variable schematic_loops
-    variable core_loops
-    set loops [expr {$has_core ? $core_loops : $schematic_loops}]
-
-    set netlist [file join $::env(SIGNOFF_DIR) stab_cells.spice]
-    set channel [open $netlist w]
-    puts $channel $probed
-    close $channel
-    set deck [file join $::env(SIGNOFF_DIR) stab.sp]
-    set channel [open $deck w]
-    puts $channel [deck $root $netlist $has_core $loops]
-    close $channel
-    dict for {loop probes} $loops {
-        file delete [data_file $loop v] [data_file $loop i]
+# peak of a closed-loop X/Y response over its value at the lowest frequency, in dB
+proc stab::peaking {rows} {
+    set first ""
+    set peak 0.0
+    foreach row $rows {
+        lassign $row frequency inp inn xp xn
+        set ratio [div [add $xp [scale -1 $xn]] [add $inp [scale -1 $inn]]]
+        set magnitude [expr {hypot([lindex $ratio 0], [lindex $ratio 1])}]
+        if {$first eq ""} {
+            if {$magnitude == 0} {
+                error "closed-loop X/Y response is zero at [format %g $frequency] Hz"
+            }
+            set first $magnitude
+        }
+        set peak [expr {max($peak, 20 * log10($magnitude / $first))}]
     }
+    return $peak
+}
 
-    set failed [catch {exec ngspice -b $deck 2>@1} log]
-    set channel [open [file join $::env(SIGNOFF_DIR) stab.log] w]
-    puts $channel $log
-    close $channel
-    if {$failed} {
-        error "ngspice failed: [string range $log end-400 end]"
-    }
-    if {[regexp -line {^.*(?:[Ee]rror|ERROR).*$} $log line]} {
-        error "ngspice reported: $line"
-    }
-
+# the loop figures and the closed-loop peaking of one netlist copy at each input
+proc stab::read_results {name loops inputs} {
     set results [dict create]
-    dict for {loop probes} $loops {
-        set signs {}
-        foreach probe $probes {
-            lappend signs [lindex $probe 2]
+    dict for {input vin} $inputs {
+        dict for {loop probes} [input_loops $loops $input] {
+            set signs {}
+            foreach probe $probes {
+                lappend signs [lindex $probe 2]
+            }
+            set columns [expr {2 * [llength $probes]}]
+            set response [response [read_data [data_file $name $input $loop v] $columns] \
+                [read_data [data_file $name $input $loop i] $columns] $signs]
+            if {[catch {margin $response} result]} {
+                error "$loop at $input input ($name): $result"
+            }
+            dict set results $input $loop $result
         }
-        set columns [expr {2 * [llength $probes]}]
-        set response [response [read_data [data_file $loop v] $columns] \
-            [read_data [data_file $loop i] $columns] $signs]
-        if {[catch {margin $response} result]} {
-            error "$loop: $result"
-        }
-        dict set results $loop $result
+        dict set results $input peaking [peaking [read_data [data_file $name $input closed x] 4]]
     }
     return $results
 }
 
+proc stab::simulate {root} {
+    variable inputs
+    variable range2_inputs
+    variable schematic_loops
+    variable core_loops
+    set channel [open $::env(SIGNOFF_NETLIST)]
+    set lines [lines [read $channel]]
+    close $channel
+
+    set runs [dict create]
+    foreach {name copy run_inputs} [list rx6 $lines $inputs rx25 [scale_rx $lines] $range2_inputs] {
+        lassign [probe $copy] probed schematic
+        set loops [expr {$schematic ? $schematic_loops : $core_loops}]
+        if {$name eq "rx25"} {
+            set loops [dict filter $loops key conv_*]
+        }
+        set netlist [file join $::env(SIGNOFF_DIR) stab_$name.spice]
+        set channel [open $netlist w]
+        puts $channel $probed
+        close $channel
+        dict for {input vin} $run_inputs {
+            foreach loop [concat [dict keys $loops] closed] {
+                file delete {*}[glob -nocomplain [data_file $name $input $loop *]]
+            }
+        }
+        netlist::ngspice stab_$name [deck $root $netlist $name $loops $run_inputs]
+        dict set runs $name [read_results $name $loops $run_inputs]
+    }
+    return $runs
+}
+
+# worst of a figure over inputs and loops
+proc stab::worst {results loops key pick} {
+    set worst ""
+    dict for {input loop_results} $results {
+        foreach loop $loops {
+            if {![dict exists $loop_results $loop]} continue
+            set value [dict get $loop_results $loop $key]
+            if {$worst eq "" || ($pick eq "min" ? $value < $worst : $value > $worst)} {
+                set worst $value
+            }
+        }
+    }
+    if {$worst eq ""} {
+        error "no $key of [join $loops {, }] was read"
+    }
+    return $worst
+}
+
 proc stab::main {root} {
-    set results [simulate $root]
+    set runs [simulate $root]
     set channel [open [file join $::env(SIGNOFF_DIR) stab_margins.txt] w]
-    dict for {loop result} $results {
-        puts $channel [format "%-8s %8.2f dB %10.4g Hz %7.2f deg" $loop \
-            [dict get $result low_db] [dict get $result crossing] [dict get $result margin]]
+    dict for {name results} $runs {
+        dict for {input loop_results} $results {
+            dict for {loop result} $loop_results {
+                if {$loop eq "peaking"} {
+                    puts $channel [format "%-5s %-9s peaking %6.2f dB" $name $input $result]
+                    continue
+                }
+                puts $channel [format "%-5s %-9s %-7s %8.2f dB %10.4g Hz %7.2f deg, in band %7.2f deg" \
+                    $name $input $loop [dict get $result low_db] [dict get $result crossing] \
+                    [dict get $result margin] [dict get $result inband]]
+            }
+        }
     }
     close $channel
-    set margin {}
-    dict for {loop result} $results {
-        dict set margin $loop [dict get $result margin]
+
+    set rx6 [dict get $runs rx6]
+    set rx25 [dict get $runs rx25]
+    set conveyor {conv_dm conv_cm}
+    set peaking ""
+    dict for {input loop_results} $rx6 {
+        set value [dict get $loop_results peaking]
+        if {$peaking eq "" || $value > $peaking} {
+            set peaking $value
+        }
+        dict unset rx6 $input peaking
     }
-    puts "conv_pm_deg = [expr {min([dict get $margin conv_dm], [dict get $margin conv_cm])}]"
-    puts "conv_loop_db = [dict get $results conv_dm low_db]"
-    puts "buf_pm_deg = [expr {min([dict get $margin buf_p], [dict get $margin buf_n])}]"
-    puts "iref_pm_deg = [dict get $margin iref]"
+    dict for {input loop_results} $rx25 {
+        dict unset rx25 $input peaking
+    }
+    set inband [expr {min([worst $rx6 $conveyor inband min], [worst $rx25 $conveyor inband min])}]
+    puts "conv_pm_deg = [worst $rx6 $conveyor margin min]"
+    puts "conv_inband_deg = $inband"
+    puts "conv_loop_db = [worst $rx6 conv_dm low_db min]"
+    puts "conv_pm_range2_deg = [worst $rx25 $conveyor margin min]"
+    puts "conv_loop_range2_db = [worst $rx25 conv_dm low_db min]"
+    puts "xy_peak_db = $peaking"
+    puts "buf_pm_deg = [worst $rx6 {buf_p buf_n} margin min]"
+    puts "iref_pm_deg = [worst $rx6 iref margin min]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,5 +1,6 @@
 * flat core stand-in, in the form of an extracted core: both X loops of the conveyor stand-in,
-* the P side drawn as two fingers
+* the P side drawn as two fingers, RX as six units in any order with a dummy and a load
+* hung on its midpoint
 
 .subckt core INP INN ZSP ZSN ZP ZN VDDA VSS NB PB NCAS PCAS PBC PPED G0 G1 G2 G3 G4
 G0 VSS xconvp_first INP VSS 1m
@@ -23,7 +24,16 @@ E2 xconvn_drive VSS xconvn_second VSS 1
 R6 xconvn_drive xn {conv_rdrive}
 B3 VSS share i={conv_share / 2} * (v(xconvp_first) + v(xconvn_first))
 R7 share VSS 1
-R8 xp xn 4002
+X20 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+X21 net_1 xp VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+X22 net_1 net_2 VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+X23 net_3 net_2 VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+X24 net_3 net_4 VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+X25 net_4 net_5 VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+X26 xn net_5 VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+C5 net_3 VSS 1f
+X27 net_3 net_6 VSS sky130_fd_pr__res_high_po_1p41 l=1.69
+C6 net_6 VSS 1f
 B4 ZP VSS v=v(ZSP)
 B5 ZN VSS v=v(ZSN)
 R9 ZP VSS 80k
