@@ -42,6 +42,7 @@ proc trimbench::deck {root codes at_trim} {
 proc trimbench::readings {log codes} {
     lassign $codes gain_code offset_code
     set readings {}
+    set stimuli {zero positive negative}
     foreach line [split $log \n] {
         if {![string match "reading *" $line]} continue
         set values [dict create]
@@ -55,7 +56,9 @@ proc trimbench::readings {log codes} {
         if {[dict size $values] != 3} {
             error "incomplete reading '$line'"
         }
-        lappend readings [dict merge $values [dict create gain $gain_code offset $offset_code]]
+        set stimulus [lindex $stimuli [llength $readings]]
+        lappend readings [dict merge [dict create stimulus $stimulus] $values \
+            [dict create gain $gain_code offset $offset_code]]
     }
     if {[llength $readings] != 3} {
         error "expected 3 readings, found [llength $readings]"
@@ -77,17 +80,7 @@ proc trimbench::held {readings} {
 }
 
 proc trimbench::simulate {root name codes at_trim} {
-    set deck [file join $::env(SIGNOFF_DIR) $name.sp]
-    set channel [open $deck w]
-    puts $channel [deck $root $codes $at_trim]
-    close $channel
-    if {[catch {exec ngspice -b $deck 2>@1} log]} {
-        error "ngspice failed on $name: [string range $log end-400 end]"
-    }
-    set channel [open [file join $::env(SIGNOFF_DIR) $name.log] w]
-    puts $channel $log
-    close $channel
-    readings $log $codes
+    readings [netlist::ngspice $name [deck $root $codes $at_trim]] $codes
 }
 
 # one production pass: the zero reading and the full-scale reading that opposes its offset

@@ -41,11 +41,18 @@ proc plant_offset {plant offset_code} {
     expr {[dict get $plant offset] + $correction}
 }
 
-proc plant_measure {plant gain_code offset_code input} {
+# the bridge's own offset, if the plant has one, adds to the stimulus at the pins
+proc plant_measure {plant gain_code offset_code stimulus} {
+    set input [expr {$stimulus + ([dict exists $plant bridge] ? [dict get $plant bridge] : 0.0)}]
     set gain [plant_gain $plant $gain_code]
     set zdc [expr {[dict get $plant zdc] * (103.0 + $gain_code) / 119.0}]
     set output [expr {$gain * ($input + [plant_offset $plant $offset_code])}]
-    list [expr {$zdc + $output / 2}] [expr {$zdc - $output / 2}]
+    list $input [expr {$zdc + $output / 2}] [expr {$zdc - $output / 2}]
+}
+
+# offset left at zero stimulus, bridge and amplifier together, referred to the input
+proc plant_residual {plant offset_code} {
+    expr {([dict exists $plant bridge] ? [dict get $plant bridge] : 0.0) + [plant_offset $plant $offset_code]}
 }
 
 test known-high-gain {gain 42 and +3.2 mV give gain code 10 and offset code 40} -body {
@@ -131,6 +138,46 @@ test same-sign-clips {reading +8 mV at full scale with the same sign is refused}
     set full [trim::reading [list plant_measure $plant] 16 32 0.010]
     trim::codes [list $zero $full]
 } -returnCodes error -match glob -result {*outp = * V lies outside 0.10 to 0.70 V}
+
+test bridge-positive {a bridge with its own +8 mV read at the pins is trimmed as a whole} -body {
+    pass_codes trim_bridge_positive
+} -result {16 52}
+
+test bridge-negative {a bridge with its own -8 mV read at the pins is trimmed as a whole} -body {
+    pass_codes trim_bridge_negative
+} -result {16 10}
+
+test bridge-smaller-fullscale {the full-scale reading may show the smaller input at the pins} -body {
+    set readings [trim::parse [case trim_bridge_positive]]
+    list [format %.3f [dict get [lindex $readings 0] input]] [format %.3f [dict get [lindex $readings 1] input]]
+} -result {0.008 -0.002}
+
+foreach {name bridge} {positive 0.008 negative -0.008} {
+    test two-pass-bridge-$name "a bridge offset of $bridge V and an amplifier offset of +1 mV trim within a step" -body {
+        set plant [dict merge [plant_load trim_plant_8mv] [list offset 0.001 bridge $bridge]]
+        lassign [trim::run [list plant_measure $plant] 0.010] first second
+        set residual [plant_residual $plant [dict get $second offset]]
+        set best 0
+        for {set code 1} {$code <= 63} {incr code} {
+            if {abs([plant_residual $plant $code]) < abs([plant_residual $plant $best])} {
+                set best $code
+            }
+        }
+        list [dict get $second gain] [expr {abs($residual) < 0.0002}] [expr {abs([dict get $second offset] - $best) <= 1}]
+    } -result {13 1 1}
+}
+
+test stimulus-swapped {a full-scale reading labelled with the wrong sign is refused} -body {
+    pass_codes trim_stimulus_swapped
+} -returnCodes error -match glob -result {the positive full-scale reading moved the input by -0.01* V}
+
+test stimulus-unknown {an unknown stimulus is refused} -body {
+    trim::parse "stimulus=half input=0.005 outp=0.5 outn=0.3 gain=16 offset=32"
+} -returnCodes error -result {line 1: stimulus 'half' is none of zero, positive, negative}
+
+test two-zero {two zero readings are refused} -body {
+    trim::codes [trim::parse "stimulus=zero input=0 outp=0.4 outn=0.4 gain=16 offset=32\nstimulus=zero input=0 outp=0.4 outn=0.4 gain=16 offset=32"]
+} -returnCodes error -result {no full-scale reading: the pass holds two zero readings}
 
 test command-line {the script prints both codes} -body {
     exec tclsh [file join $here .. trim trim.tcl] [file join $here cases trim_low_gain_negative_offset.txt]

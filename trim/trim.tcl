@@ -8,12 +8,16 @@ namespace eval trim {
     variable gain_range {0 31}
     variable offset_range {0 63}
     variable mid_codes {16 32}
-    variable keys {input outp outn gain offset}
+    variable keys {stimulus input outp outn gain offset}
+    variable stimuli {zero positive negative}
 }
 
-# one reading a line: input=V outp=V outn=V gain=N offset=N
+# one reading a line: stimulus=zero|positive|negative input=V outp=V outn=V gain=N offset=N
+# The stimulus is what the tester applied (zero or full scale of either sign); the input
+# is the differential voltage read at the pins, which carries the bridge's own offset.
 proc trim::parse {text} {
     variable keys
+    variable stimuli
     set readings {}
     set number 0
     foreach line [split $text \n] {
@@ -31,7 +35,11 @@ proc trim::parse {text} {
             if {[dict exists $reading $key]} {
                 error "line $number: '$key' given twice"
             }
-            if {$key in {gain offset}} {
+            if {$key eq "stimulus"} {
+                if {$value ni $stimuli} {
+                    error "line $number: stimulus '$value' is none of [join $stimuli {, }]"
+                }
+            } elseif {$key in {gain offset}} {
                 if {![string is integer -strict $value]} {
                     error "line $number: code '$key' is not an integer: '$value'"
                 }
@@ -75,20 +83,32 @@ proc trim::codes {readings} {
     variable gain_range
     variable offset_range
 
+    set zero {}
+    set full {}
+    foreach reading $readings {
+        if {[dict get $reading stimulus] eq "zero"} {
+            lappend zero $reading
+        } else {
+            lappend full $reading
+        }
+    }
     if {[llength $readings] != 2} {
         error "a pass needs one zero and one full-scale reading, got [llength $readings]"
     }
-    lassign $readings first second
-    if {abs([dict get $first input]) > abs([dict get $second input])} {
-        lassign [list $second $first] first second
+    if {![llength $zero]} {
+        error "no zero reading: the pass holds two full-scale readings"
     }
-    set zero $first
-    set full $second
-    if {abs([dict get $zero input]) > 0.0005} {
-        error "no zero reading: the smaller input is [dict get $zero input] V"
+    if {![llength $full]} {
+        error "no full-scale reading: the pass holds two zero readings"
     }
-    if {abs([dict get $full input]) < 0.005} {
-        error "no full-scale reading: the larger input is [dict get $full input] V"
+    set zero [lindex $zero 0]
+    set full [lindex $full 0]
+    set step [expr {[dict get $full input] - [dict get $zero input]}]
+    if {abs($step) < 0.005} {
+        error "the full-scale reading moved the input by only $step V"
+    }
+    if {($step > 0) != ([dict get $full stimulus] eq "positive")} {
+        error "the [dict get $full stimulus] full-scale reading moved the input by $step V"
     }
     foreach code {gain offset} {
         if {[dict get $zero $code] != [dict get $full $code]} {
@@ -100,11 +120,13 @@ proc trim::codes {readings} {
 
     set zero_out [expr {[dict get $zero outp] - [dict get $zero outn]}]
     set full_out [expr {[dict get $full outp] - [dict get $full outn]}]
-    set gain [expr {($full_out - $zero_out) / ([dict get $full input] - [dict get $zero input])}]
+    set gain [expr {($full_out - $zero_out) / $step}]
     if {$gain <= 0} {
         error "measured gain $gain is not positive"
     }
-    set offset [expr {$zero_out / $gain - [dict get $zero input]}]
+
+    # the whole offset at zero stimulus, the bridge's own included, is trimmed
+    set offset [expr {$zero_out / $gain}]
 
     set gain_code [dict get $zero gain]
     set offset_code [dict get $zero offset]
@@ -122,15 +144,16 @@ proc trim::codes {readings} {
     dict create gain $new_gain offset $new_offset measured_gain $gain measured_offset $offset
 }
 
-# both passes; measure takes gain code, offset code and input, and returns {outp outn}
+# both passes; measure takes gain code, offset code and the stimulus in volts, and returns
+# {input outp outn} with the input read at the pins
 proc trim::run {measure fullscale} {
     variable mid_codes
     lassign $mid_codes gain_code offset_code
     set passes {}
     foreach pass {1 2} {
         set zero [reading $measure $gain_code $offset_code 0.0]
-        set input [expr {[fullscale_sign $zero] * $fullscale}]
-        set full [reading $measure $gain_code $offset_code $input]
+        set stimulus [expr {[fullscale_sign $zero] * $fullscale}]
+        set full [reading $measure $gain_code $offset_code $stimulus]
         set result [codes [list $zero $full]]
         lappend passes $result
         set gain_code [dict get $result gain]
@@ -139,9 +162,10 @@ proc trim::run {measure fullscale} {
     return $passes
 }
 
-proc trim::reading {measure gain_code offset_code input} {
-    lassign [{*}$measure $gain_code $offset_code $input] outp outn
-    dict create input $input outp $outp outn $outn gain $gain_code offset $offset_code
+proc trim::reading {measure gain_code offset_code stimulus} {
+    lassign [{*}$measure $gain_code $offset_code $stimulus] input outp outn
+    set name [expr {$stimulus == 0 ? "zero" : ($stimulus > 0 ? "positive" : "negative")}]
+    dict create stimulus $name input $input outp $outp outn $outn gain $gain_code offset $offset_code
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
