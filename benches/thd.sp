@@ -2,8 +2,12 @@ haucia harmonic distortion at 10 mV and 10 kHz
 
 .include spice/core.spice
 .include spice/haucia.spice
+.include benches/defaults.spice
 .include benches/fixture.spice
 .param sinamp=0.010 sinfreq=10k sindelay=10u
+.csparam frequency={sinfreq}
+.csparam window_start={sindelay + 1 / sinfreq}
+.csparam window_end={sindelay + 3 / sinfreq}
 
 vdd_src vdd_pin 0 {vdd}
 ven en_pin 0 pwl(0 0 1u 0 1.01u {vdd})
@@ -17,16 +21,14 @@ linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)
 
 * two whole periods after one period of settling
-let first = 2200
-let last = 6199
-let window = vout[first, last]
-let moment = time[first, last]
+let inside = (time ge window_start) and (time lt window_end)
+let share = mean(inside)
 let amplitudes = vector(5)
 let harmonic = 1
 while harmonic <= 5
-  let phase = 2 * pi * harmonic * 10k * moment
-  let in_phase = 2 * mean(window * cos(phase))
-  let quadrature = 2 * mean(window * sin(phase))
+  let phase = 2 * pi * harmonic * frequency * time
+  let in_phase = 2 * mean(inside * vout * cos(phase)) / share
+  let quadrature = 2 * mean(inside * vout * sin(phase)) / share
   let amplitudes[harmonic - 1] = sqrt(in_phase ^ 2 + quadrature ^ 2)
   let harmonic = harmonic + 1
 end

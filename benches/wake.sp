@@ -2,6 +2,7 @@ haucia wake at full-scale input
 
 .include spice/core.spice
 .include spice/haucia.spice
+.include benches/defaults.spice
 .include benches/fixture.spice
 .param vin=0.010
 
@@ -34,8 +35,18 @@ set worst_mid = "$&worst"
 set out_v = "$&final_first"
 set idd_on_ua = "$&idd_on_ua"
 
-* top of both trim ranges: largest Z swing and the full DAC current
+* top gain code: Z near 0.68 V at the top of its range
 alterparam gcode=31
+reset
+save v(outp) v(outn)
+tran 5n 11u 0 20n
+let vout = v(outp) - v(outn)
+meas tran final_swing avg vout from=10.5u to=11u
+meas tran early_swing find vout at=4u
+let error_swing = abs(early_swing - final_swing)
+set worst_swing = "$&error_swing"
+
+* top offset code as well: the full DAC current
 alterparam ocode=63
 reset
 save v(outp) v(outn)
@@ -44,7 +55,7 @@ let vout = v(outp) - v(outn)
 meas tran final_top avg vout from=10.5u to=11u
 meas tran early_top find vout at=4u
 let error_top = abs(early_top - final_top)
-let settle_mv = max($worst_mid, error_top) * 1e3
+let settle_mv = max($worst_mid, max($worst_swing, error_top)) * 1e3
 
 echo "settle_mv = $&settle_mv"
 echo "out_v = $out_v"

@@ -12,7 +12,8 @@ proc figures {bench standin params {models ""} {errors 0}} {
     set work [file join $::scratch $bench-[incr ::run]]
     file delete -force $work
     file mkdir [file join $work spice] [file join $work benches]
-    file copy [file join $::root benches fixture.spice] [file join $work benches]
+    file copy [file join $::root benches fixture.spice] [file join $::root benches defaults.spice] \
+        [file join $work benches]
     set chip ""
     foreach name [list standin_loop $standin] {
         append chip [read_file [file join $::here cases $name.spice]] \n
@@ -21,15 +22,20 @@ proc figures {bench standin params {models ""} {errors 0}} {
     write_file [file join $work spice core.spice] ""
     write_file [file join $work .spiceinit] "set num_threads=1\nset numdgt=10\nset ngbehavior=hsa\n"
 
-    set deck [split [read_file [file join $::root benches $bench.sp]] \n]
-    set header [list [lindex $deck 0] ".temp 27" ".param vdd=1.8 vexc=1.9 vref=0.5"]
+    # signoff's header comes first and its parameters again at the end, ahead of .end
+    set deck [split [string trimright [read_file [file join $::root benches $bench.sp]]] \n]
+    set parameters [list ".param vdd=1.8 vexc=1.9 vref=0.5"]
+    dict for {name value} $params {
+        lappend parameters ".param $name=$value"
+    }
+    set header [list [lindex $deck 0] ".temp 27" {*}$parameters]
     if {$models ne ""} {
         lappend header ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $models"
     }
-    dict for {name value} $params {
-        lappend header ".param $name=$value"
+    if {[lindex $deck end] ne ".end"} {
+        error "deck $bench.sp does not end in .end"
     }
-    write_file [file join $work run.sp] [join [concat $header [lrange $deck 1 end]] \n]
+    write_file [file join $work run.sp] [join [concat $header [lrange $deck 1 end-1] $parameters .end] \n]
 
     # a failed measure makes ngspice exit non-zero; the figures it printed still count
     catch {exec sh -c "cd [list $work] && ngspice -b run.sp 2>&1"} log
@@ -105,14 +111,19 @@ test noise-known {a 10 kohm input resistor reads as 1.287 uVrms over 10 Hz to 10
 } -result 1
 
 test thd-known {a square-law term at 1% of the fundamental reads as -40 dB} -body {
-    near [figure [figures thd standin_thd {gain 40 square 80}] thd_db] -40.0 0.2
+    near [figure [figures thd standin_thd {gain 40 square 80 square_until 1}] thd_db] -40.0 0.2
 } -result 1
 
 test thd-double {twice the square-law term reads 6 dB higher} -body {
-    near [figure [figures thd standin_thd {gain 40 square 160}] thd_db] -33.98 0.2
+    near [figure [figures thd standin_thd {gain 40 square 160 square_until 1}] thd_db] -33.98 0.2
 } -result 1
 
-set wake_case {tau_mid 0.5u tau_top 0.4u idd_on 266u idd_off 300n}
+test thd-window {distortion that ends before the window is not read} -body {
+    set result [figures thd standin_thd {gain 40 square 160 square_until 109u}]
+    expr {[figure $result thd_db] < -80}
+} -result 1
+
+set wake_case {tau_mid 0.5u tau_swing 0.4u tau_top 0.4u idd_on 266u idd_off 300n}
 
 test wake-mid-worse {settling of 0.5 us at mid codes leaves 1.0 mV at 3 us} -body {
     set result [figures wake standin_wake $wake_case]
@@ -122,6 +133,14 @@ test wake-mid-worse {settling of 0.5 us at mid codes leaves 1.0 mV at 3 us} -bod
 
 test wake-top-worse {the same error from the run at the top codes} -body {
     near [figure [figures wake standin_wake [dict replace $wake_case tau_mid 0.4u tau_top 0.5u]] settle_mv] 1.0 0.03
+} -result 1
+
+test wake-swing-worse {the same error from the run at gain code 31 and offset code 32} -body {
+    near [figure [figures wake standin_wake [dict replace $wake_case tau_mid 0.4u tau_swing 0.5u]] settle_mv] 1.0 0.03
+} -result 1
+
+test wake-at-input {an input that the header sets reaches the deck over the deck's own full scale} -body {
+    near [figure [figures wake standin_wake [dict replace $wake_case vin 0.005]] out_v] 0.200 0.0005
 } -result 1
 
 test sleep-known {300 nA disabled reads as 300 nA} -body {
@@ -158,7 +177,8 @@ test start-not-running {a running IB of 2 uA gives no figure} -body {
 
 # held figures of the trim bench
 proc reading {input outp outn} {
-    dict create input $input outp $outp outn $outn gain 16 offset 32
+    set stimulus [expr {$input == 0 ? "zero" : ($input > 0 ? "positive" : "negative")}]
+    dict create stimulus $stimulus input $input outp $outp outn $outn gain 16 offset 32
 }
 
 test held-known {gain 40 and +1 mV from zero and both full-scale readings} -body {
@@ -185,10 +205,10 @@ test pass-opposing-positive {a negative offset is trimmed from the positive full
     list [dict get $result gain] [dict get $result offset]
 } -result {22 17}
 
-test log-known {three readings are read from an ngspice log} -body {
+test log-known {three readings are read from an ngspice log, labelled by their stimulus} -body {
     set log "noise\nreading input=0 outp=0.42 outn=0.38\nreading input=0.01 outp=0.62 outn=0.18\nreading input=-0.01 outp=0.22 outn=0.58\n"
-    llength [trimbench::readings $log {16 32}]
-} -result 3
+    lmap reading [trimbench::readings $log {16 32}] {dict get $reading stimulus}
+} -result {zero positive negative}
 
 test log-missing {a log with two readings is refused} -body {
     trimbench::readings "reading input=0 outp=0.42 outn=0.38\nreading input=0.01 outp=0.62 outn=0.18\n" {16 32}
@@ -215,6 +235,52 @@ test defines-other {a netlist of leaf blocks or of a longer name has no core} -b
     list [netlist::defines [netlist ".subckt conveyor Y X\n.ends\n.subckt core_resistors XP XN\n.ends"] core] \
         [netlist::defines [netlist "xcore INP INN core\n"] core]
 } -result {0 0}
+
+# the includes of a command bench, in a deck around the wake stand-in
+proc command_input {header_lines order} {
+    set work [file join $::scratch command-[incr ::run]]
+    file mkdir $work
+    write_file [file join $work header.spice] [join $header_lines \n]
+    write_file [file join $work cells.spice] "[read_file [file join $::here cases standin_wake.spice]]\n.subckt core A\n.ends core"
+    write_file [file join $work .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+    set ::env(SIGNOFF_HEADER) [file join $work header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $work cells.spice]
+    set includes [netlist::includes $::root]
+    if {$order eq "reversed"} {
+        set includes [list [lindex $includes 1] [lindex $includes 0] [lindex $includes 2]]
+    }
+    set deck [list "command bench includes" {*}$includes \
+        ".include [file join $::root benches fixture.spice]" \
+        ".param tau_mid=1u tau_swing=1u tau_top=1u idd_on=1u idd_off=1n" \
+        "vdd_src vdd_pin 0 1.8" "ven en_pin 0 1.8" "vexc_src exc 0 1.9" \
+        ".control" "op" "let input = v(inp) - v(inn)" {echo "input = $&input"} ".endc" ".end"]
+    write_file [file join $work run.sp] [join $deck \n]
+    catch {exec sh -c "cd [list $work] && ngspice -b run.sp 2>&1"} log
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    if {![regexp -line {^input = (\S+)$} $log -> input]} {
+        error "no input in: $log"
+    }
+    return $input
+}
+
+set header_lines {".temp 27" ".param vdd=1.8 vexc=1.9 vref=0.5"}
+
+test command-at-input {an input that the header sets reaches a command bench's deck} -body {
+    list [near [command_input [concat $header_lines {".param vin=0.0042"}] normal] 0.0042 1e-6] \
+        [near [command_input $header_lines normal] 0 1e-9]
+} -result {1 1}
+
+test command-at-order {with the header ahead of the defaults the value would be lost} -body {
+    near [command_input [concat $header_lines {".param vin=0.0042"}] reversed] 0 1e-9
+} -result 1
+
+test command-no-core {a netlist without a core is refused} -body {
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) [netlist ".subckt conveyor Y X\n.ends"]
+    set status [catch {netlist::includes $::root} message]
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    list $status $message
+} -match glob -result {1 {the signed-off netlist * defines no core}}
 
 file delete -force $scratch
 set passed $::tcltest::numTests(Passed)
