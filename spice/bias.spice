@@ -19,7 +19,7 @@ xheader12 VDDA ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9
 * pull-downs while disabled
 xdownnb NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, leaks under 20 pA at ff 105 C
 xdownncas NCAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as the NB pull-down
-* PBC is held low as well, so it is not coupled up to VDDA when the header closes.
+* held low as well, so that PBC is not coupled up to VDDA when the header closes
 xdownpbc PBC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as the NB pull-down
 
 * beta multiplier
@@ -38,7 +38,7 @@ xsensen SENSE NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xkick MIRROR SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls MIRROR low to start
 
 * pmos source line
-* The PB load sits outside the multiplier loop, because inside it the loop took 800 ns to settle.
+* the PB load sits outside the multiplier loop, because inside it the loop took 800 ns to settle
 xm5 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit sink
 xm6 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ unit source, sets PB
 

@@ -2,8 +2,8 @@
 
 * input pair
 * each nwell is tied to the common source, so the input range reaches 0.8 V at the slow corner
-* The pair is kept small because Z is a high-impedance node. Near the crossing the gate
-* capacitance of XMIP ties IN to the tail, and at 112 um2 it cost the loop 20 degrees.
+* the pair is kept small because Z is a high-impedance node and, near the crossing, the gate
+* capacitance of XMIP ties IN to the tail (at 112 um2 it cost the loop 20 degrees)
 XMT tail PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one pb unit, 10 ua
 XMIN mirror OUT tail tail sky130_fd_pr__pfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ w/l 7 sets vsg for 0.12 v at ff and 0.8 v at ss
 XMIP first IN tail tail sky130_fd_pr__pfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 28 um2, its offset is trimmed with the core's

@@ -46,8 +46,8 @@ xsegment2 top1 top0 VSS rz_string2
 xsegment1 top0 VSS VSS sky130_fd_pr__res_high_po_1p41 l=1.69
 
 * segment shorts, closed while the bit is low
-* The shorts sit at the VSS end below 0.2 V, where the nfet carries the
-* conduction. The pfet is kept small and only balances the gate charge.
+* the shorts sit at the VSS end below 0.2 V, where the nfet carries the
+* conduction, so the pfet is kept small and only balances the gate charge
 XMN4 top4 short4 top3 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ four in series below 150 ohm at ss 105 C
 XMP4 top4 G4 top3 VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ charge balance
 XMN3 top3 short3 top2 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ four in series below 150 ohm at ss 105 C

@@ -126,8 +126,8 @@ xbiasdiode1 tailbias tailbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 
 xbiasdiode2 tailbias tailbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference amplifier
-* The amplifier drives PPED itself, because a pedestal diode above an nmos follower
-* leaves no headroom for VREF at the slow corner (pfet vsg near 1.3 v).
+* the amplifier drives PPED itself, because a pedestal diode above an nmos follower
+* leaves no headroom for VREF at the slow corner (pfet vsg near 1.3 v)
 xtail tail tailbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half a bias diode, about 0.3 ua
 xinputa inleft VREF tail VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt pair, nwell on vdda for output swing
 xinputb inright rref_top tail VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -153,7 +153,7 @@ xrref2 rref6 rref7 VSS dac_rstring2
 xrref1 rref7 VSS VSS sky130_fd_pr__res_high_po_1p41 l=1.69
 
 * unit reference, 82 units set Iu near 100 na from one IPED copy
-* The diode share is this large to bring the unit line time constant near 200 ns.
+* the diode share is this large to bring the unit line time constant near 200 ns
 xcopy unitcopy PPED VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same as the pedestal unit
 xcopycascode unit PBC unitcopy VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdiode32a unit unit NCAS VSS dac_units32
@@ -180,7 +180,7 @@ xstanding ZSN VDDA standing VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.2
 xsinks6 standing unit NCAS VSS dac_unit
 
 * start-up timer
-* While NCAS is low the timer is cleared, then a PB copy charges the capacitor for about 300 ns.
+* while NCAS is low the timer is cleared, then a PB copy charges the capacitor for about 300 ns
 xsensehold sense VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ about 250 ff, sets the tie time
 xtimer sense PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ib/16, no current once sense is at vdda
 xrearmp rearm NCAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, ncas near 1 v leaves it barely on
@@ -190,7 +190,7 @@ xstartp start sense VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.
 xstartn start sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pedestal tie
-* PB is within 60 mV of the final PPED at every corner, so the amplifier only trims the rest.
+* within 60 mV of the final PPED at every corner, so the amplifier only trims the rest
 xtiepedn PPED start PB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small charge on release
 xtiepedp PPED sense PB VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -213,7 +213,7 @@ xreplica8 replica VSS dac_replica4
 xreplica9 replica VSS dac_replica4
 xreplica10 replica VSS dac_replica4
 xreplica11 replica VSS dac_replica4
-* The tie is an nmos only, so its gate sits 0.7 V under its source once released and leaks nothing into the unit line.
+* an nmos tie only, so its gate sits 0.7 V under its source once released and leaks nothing into the unit line
 xtieunit unit start replica VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, 12 pf in about 10 ns
 
 * wire loads, metal1 at 0.085 ff/um over the route length beside each
