@@ -5,7 +5,7 @@ CONFIGS := signoff/haucia.toml signoff/core.toml
 CROSSINGS := slow_high_supply fast_low_supply slow_low_passives fast_high_passives
 CROSSING_BENCHES := start stab trimrange wake
 
-.PHONY: sim test unit layout signoff crossings plots model-params tools clean
+.PHONY: sim test unit layout layout-rc signoff crossings plots model-params tools clean
 
 # whole front end waking at full-scale input, typical corner
 sim: tools layout
@@ -18,6 +18,7 @@ unit:
 	tclsh tests/benches.test
 	tclsh tests/stab.test
 	tclsh tests/model.test
+	$(PYTHON_EXE) tests/test_matching.py
 	$(DATASHEET_PYTHON) datasheet/test_tables.py
 
 # the drawn core, built from its script; never committed
@@ -29,6 +30,19 @@ build/layout/core.gds: layout/core.tcl layout/conveyor.tcl layout/resistors.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/core.tcl </dev/null >magic.log 2>&1 \
 		|| { tail -n 20 magic.log >&2; exit 1; }
 	test -s $@
+
+# the core with wire resistance against capacitance only, core bench and gain at tt, outside CI
+layout-rc: tools layout
+	mkdir -p build/layout-rc
+	@for extraction in c rc; do \
+		$(SIGNOFF) sim layout/rc.toml core gain --corner tt -D extraction=$$extraction \
+			>build/layout-rc/$$extraction.log 2>&1 || { tail -n 20 build/layout-rc/$$extraction.log >&2; exit 1; }; \
+		grep -E '^(core|gain) tt:' build/layout-rc/$$extraction.log | sed "s/^/$$extraction: /"; \
+	done
+	@c=$$(sed -n 's/^gain tt: gain=//p' build/layout-rc/c.log); \
+	rc=$$(sed -n 's/^gain tt: gain=//p' build/layout-rc/rc.log); \
+	test -n "$$c" -a -n "$$rc" || { echo "no gain in build/layout-rc" >&2; exit 1; }; \
+	awk -v c=$$c -v rc=$$rc 'BEGIN { printf "gain with wire resistance against capacitance only: %+.3f%%\n", 100 * (rc / c - 1) }'
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \

@@ -375,7 +375,7 @@ proc conveyor::draw {} {
 
     # nmos row
     set nmos [concat \
-        [group $lvt 10 3 ABBAABBA {A {m1 {drain1 Y tail VSS}} B {m2 {drain2 X tail VSS}}} $ground] \
+        [group $lvt 10 3 ABBAABBA {A {m1 {drain1 Y tail VSS}} B {m2 {drain2 Xsense tail VSS}}} $ground] \
         [list {gap 1} \
             [list mos mt1 $nfet 8 2 1 {sink1 tailbias VSS VSS}] \
             [list mos mtc1 $lvt 10 1 2 {tail tailbias sink1 VSS}] \
@@ -403,7 +403,9 @@ proc conveyor::draw {} {
         cz4 30 {lag mirror} under cz5 30 {lag mirror} under cz6 30 {lag mirror} under cc 24 {miller X} over}
 
     # two channels, the pmos row and the capacitors above them
-    set ordern {VSS NB NCAS tail sink1 sink2 sink3 replica tailbias drain1 drain2 Y X shield
+    # X is the force track (m5 and mic) and Xsense the sense track (m2's gate); the core
+    # joins them on RX's end pad only
+    set ordern {VSS NB NCAS tail sink1 sink2 sink3 replica tailbias drain1 drain2 Y X Xsense shield
         shift rsmid mirror amp lag gate miller drain7 drain8 ZS}
     set orderp {X ZS Z PCAS mirror amp gate lag miller shield tailbias source fold PPED PB PBC VDDA}
     set bottomn [expr {$nheight + 1.0}]
@@ -445,7 +447,7 @@ proc conveyor::draw {} {
     set right [expr {max($nright, $pright, $x) + 1.0}]
     set left [expr {-1.5 - 1.0 * $shared}]
     variable tracks [dict create]
-    lassign [channel n $ordern $bottomn {Y X ZS VSS NB NCAS} $left $right] - reachn
+    lassign [channel n $ordern $bottomn {Y X Xsense ZS VSS NB NCAS} $left $right] - reachn
     lassign [channel p $orderp $bottomp {Z VDDA PB PCAS PBC PPED} $left $right] - reachp
     links $reachn $reachp -0.5
     variable pins [dict create left $left right $right tracks $tracks]

@@ -23,15 +23,23 @@ proc core::pin {name x y} {
     port make
 }
 
-# a wire from a conveyor track end at x1 y1 over to a pin at x2 y2, turning at xturn
-proc core::strap {x1 y1 xturn x2 y2 layer} {
-    rect metal3 $x1 [expr {$y1 - 0.2}] $xturn [expr {$y1 + 0.2}]
-    rect via2 [expr {$xturn - 0.2}] [expr {$y1 - 0.2}] [expr {$xturn + 0.2}] [expr {$y1 + 0.2}]
-    rect metal2 [expr {$xturn - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$xturn + 0.2}] [expr {max($y1, $y2) + 0.2}]
-    if {$layer eq "metal3"} {
-        rect via2 [expr {$xturn - 0.2}] [expr {$y2 - 0.2}] [expr {$xturn + 0.2}] [expr {$y2 + 0.2}]
+# contact of nx by ny via2 cuts with its metal2 and metal3 pads
+proc core::via2 {x y nx ny} {
+    set dx [expr {0.14 + 0.2 * ($nx - 1)}]
+    set dy [expr {0.14 + 0.2 * ($ny - 1)}]
+    foreach layer {metal2 metal3} {
+        rect $layer [expr {$x - $dx - 0.1}] [expr {$y - $dy - 0.1}] [expr {$x + $dx + 0.1}] [expr {$y + $dy + 0.1}]
     }
-    rect $layer $xturn [expr {$y2 - 0.2}] $x2 [expr {$y2 + 0.2}]
+    rect via2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+# a wire from a conveyor track end at x1 y1 over to a pin at x2 y2: metal3 to the turn at
+# xturn, then metal2 of half-width half down or up and across
+proc core::strap {x1 y1 xturn x2 y2 half cuts} {
+    rect metal3 $x1 [expr {$y1 - 0.2}] $xturn [expr {$y1 + 0.2}]
+    via2 $xturn $y1 {*}$cuts
+    rect metal2 [expr {$xturn - $half}] [expr {min($y1, $y2) - $half}] [expr {$xturn + $half}] [expr {max($y1, $y2) + $half}]
+    rect metal2 $xturn [expr {$y2 - $half}] $x2 [expr {$y2 + $half}]
 }
 
 proc core::draw {} {
@@ -70,22 +78,31 @@ proc core::draw {} {
         pin $net 0 $y
     }
 
-    # inputs, fold nodes and outputs at the outer edges
-    foreach {side net portp portn} {n Y INP INN n ZS ZSP ZSN p Z ZP ZN} {
+    # inputs and fold nodes at the outer edges
+    foreach {side net portp portn} {n Y INP INN n ZS ZSP ZSN} {
         set y [dict get $tracks $side $net]
         pin $portp [expr {$outer + 0.5}] $y
         pin $portn [expr {-$outer - 0.5}] $y
     }
 
-    # X and Z of each conveyor to the array's ends, mirrored
-    set turn 2.0
-    foreach {side net pin} {n X XP p Z ZP} {
+    # Kelvin ends of RX and of each ladder, mirrored
+    # The force straps (X from M5 and MIC, Z from M10) are wide and end on their own part
+    # of the end pad. M2's gate and the Z ports come off the pad on lines that carry no
+    # current, so no wire lies between the resistors' terminals and the points that the
+    # loops and the buffers hold.
+    foreach {side net pin turn cuts} {n X XP 1.5 {2 1} n Xsense XPsense 3.5 {2 1} p Z ZP 2.5 {2 1}} {
         set y [dict get $tracks $side $net]
-        lassign [dict get $pins $pin] layer px py
+        lassign [dict get $pins $pin] layer px py half
+        set py [expr {$py + $lift}]
         set xturn [expr {$inner + $turn}]
-        strap $inner $y $xturn $px [expr {$py + $lift}] $layer
-        strap [expr {-$inner}] $y [expr {-$xturn}] [expr {-$px}] [expr {$py + $lift}] $layer
-        set turn [expr {$turn + 1.5}]
+        strap $inner $y $xturn $px $py $half $cuts
+        strap [expr {-$inner}] $y [expr {-$xturn}] [expr {-$px}] $py $half $cuts
+    }
+    lassign [dict get $pins ZPsense] layer px py
+    set py [expr {$py + $lift}]
+    foreach x [list $px [expr {-$px}]] port {ZP ZN} {
+        via2 $x $py 2 1
+        pin $port $x $py
     }
 
     # gain bits as ports, supplies down and round into the right gap on metal4

@@ -6,7 +6,8 @@
 # form a checkerboard. Each ladder leaves one spare unit at its Z end and one at its
 # VSS end, placed point-symmetrically about the centre, so RX, P and N share one
 # centroid. Ladder N and its switches are the mirror image of ladder P and its switches.
-# Spares, edge columns and the two units beside RX are dummies tied to VSS.
+# Spares, edge columns and the two units beside RX are dummies tied to VSS. Every contact
+# on the path of RX and of the ladders has two cuts or more.
 
 namespace eval resistors {
     variable grid 0.005
@@ -17,6 +18,13 @@ namespace eval resistors {
     variable pins {}
     variable levels {-33.6 -34.4 -35.2 -36.0 -36.8}
     variable rows {switch -46.49 balance -57.055 pullup -60.255 pulldown -65.735}
+
+    # end pads: RX's on the lower pad of column 14, each ladder's Z end on the upper pad of
+    # column 0 in the top row; the force part of the pad and the sense line beside the body
+    variable ends {
+        rx {column 14 force {-2.895 -1.75} sense -1.15}
+        z {column 0 force {29.45 30.63} sense 28.85}
+    }
 }
 
 proc resistors::snap {value} {
@@ -43,22 +51,33 @@ proc resistors::square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc resistors::via1 {x y} {
-    square metal1 $x $y 0.16
-    square metal2 $x $y 0.16
-    square via1 $x $y 0.13
+# contacts of two cuts side by side along x or y, so that no single cut carries a joint
+proc resistors::cuts {layer x y dx dy} {
+    switch $layer {
+        via1 { set pads {metal1 0.03 metal2 0.03} }
+        via2 { set pads {metal2 0.1 metal3 0.1} }
+        mcon { set pads {locali 0.04 metal1 0.06} }
+    }
+    foreach {pad grow} $pads {
+        rect $pad [expr {$x - $dx - $grow}] [expr {$y - $dy - $grow}] [expr {$x + $dx + $grow}] [expr {$y + $dy + $grow}]
+    }
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc resistors::via1 {x y {along x}} {
+    if {$along eq "x"} {
+        cuts via1 $x $y 0.29 0.13
+    } else {
+        cuts via1 $x $y 0.13 0.29
+    }
 }
 
 proc resistors::via2 {x y} {
-    square metal2 $x $y 0.24
-    square metal3 $x $y 0.24
-    square via2 $x $y 0.14
+    cuts via2 $x $y 0.34 0.14
 }
 
 proc resistors::mcon {x y} {
-    square locali $x $y 0.17
-    square metal1 $x $y 0.19
-    square mcon $x $y 0.13
+    cuts mcon $x $y 0.3 0.13
 }
 
 proc resistors::vertical {layer x y1 y2} {
@@ -129,7 +148,7 @@ proc resistors::stub {c name ladder} {
     set x [column $c]
     set y [track $name $ladder]
     vertical metal1 $x [expr {$edge - $direction * 0.2}] [expr {$y + $direction * 0.2}]
-    via1 $x $y
+    cuts via1 $x $y 0.29 0.29
 }
 
 proc resistors::strap {a b name ladder} {
@@ -150,13 +169,47 @@ proc resistors::dummy {c y} {
     rect metal1 [expr {$x - 0.655}] [expr {$y - 2.895}] [expr {$x + 0.655}] [expr {$y + 2.895}]
 }
 
+# instance names by role, keyed by block, column and row: the units of each ladder are
+# ladderpK and laddernK, counted from the Z end along the wiring, so that a layout reader
+# can tell the segments apart; ladder N is the mirror image of ladder P
+proc resistors::roles {} {
+    set roles [dict create]
+    set order {}
+    for {set i 0} {$i <= 16} {incr i} {
+        set rows [expr {$i == 16 ? {2 1 0} : ($i % 2 == 0 ? {3 2 1 0} : {0 1 2 3})}]
+        lappend order upper [expr {2 * $i}] $rows
+    }
+    for {set j 0} {$j <= 16} {incr j} {
+        set rows [expr {$j == 16 ? {3 2 1} : ($j % 2 == 0 ? {3 2 1 0} : {0 1 2 3})}]
+        lappend order lower [expr {33 - 2 * $j}] $rows
+    }
+    foreach ladder {p n} {
+        set k 0
+        foreach {block c rows} $order {
+            if {$ladder eq "n"} {
+                set c [expr {33 - $c}]
+            }
+            foreach r $rows {
+                dict set roles [list $block $c $r] ladder$ladder[incr k]
+            }
+        }
+    }
+    for {set c 14} {$c <= 19} {incr c} {
+        dict set roles [list band $c 0] rx[expr {$c - 13}]
+    }
+    return $roles
+}
+
 proc resistors::units {} {
     set unit {w 1.41 l 1.69 guard 0}
+    set roles [roles]
     set n 0
     foreach block {upper lower} {
         for {set c -1} {$c <= 34} {incr c} {
             for {set r 0} {$r < 4} {incr r} {
-                place sky130_fd_pr__res_high_po_1p41 unit[incr n] [column $c] [row $block $r] $unit
+                set key [list $block $c $r]
+                set name [expr {[dict exists $roles $key] ? [dict get $roles $key] : "dummy[incr n]"}]
+                place sky130_fd_pr__res_high_po_1p41 $name [column $c] [row $block $r] $unit
             }
             for {set r 0} {$r < 3} {incr r} {
                 if {!($block eq "upper" && $r == 2 && $c in {1 32})} {
@@ -177,7 +230,9 @@ proc resistors::units {} {
 
     # gain resistor, a dummy at each end
     for {set c 13} {$c <= 20} {incr c} {
-        place sky130_fd_pr__res_high_po_1p41 unit[incr n] [column $c] 0.0 $unit
+        set key [list band $c 0]
+        set name [expr {[dict exists $roles $key] ? [dict get $roles $key] : "dummy[incr n]"}]
+        place sky130_fd_pr__res_high_po_1p41 $name [column $c] 0.0 $unit
     }
     dummy 13 0.0
     dummy 20 0.0
@@ -231,8 +286,8 @@ proc resistors::slice {k} {
         rect metal1 [expr {$sx - 0.16}] $y1 [expr {$sx + 0.16}] [expr {$y1 + 1.06}]
         rect via1 [expr {$sx - 0.13}] [expr {$y1 + 0.03}] [expr {$sx + 0.13}] [expr {$y1 + 1.03}]
     }
-    via1 $left [expr {$switch + 0.8}]
-    via1 $right [expr {$switch - 0.8}]
+    via1 $left [expr {$switch + 0.8}] y
+    via1 $right [expr {$switch - 0.8}] y
 
     # The generator alternates the gate contacts of a multi-finger device between its
     # ends whatever topc and botc say, so both ends get a bar.
@@ -243,16 +298,16 @@ proc resistors::slice {k} {
     # balance pfet across the same nodes
     rect metal2 [expr {$left - 0.2}] [expr {$balance + 0.05}] [expr {$x - 0.06}] [expr {$balance + 0.45}]
     rect metal2 [expr {$x + 0.06}] [expr {$balance - 0.95}] [expr {$right + 0.2}] [expr {$balance - 0.55}]
-    via1 [expr {$x - 0.22}] [expr {$balance + 0.25}]
-    via1 [expr {$x + 0.22}] [expr {$balance - 0.75}]
-    via1 $left [expr {$balance + 0.25}]
-    via1 $right [expr {$balance - 0.75}]
+    via1 [expr {$x - 0.22}] [expr {$balance + 0.25}] y
+    via1 [expr {$x + 0.22}] [expr {$balance - 0.75}] y
+    via1 $left [expr {$balance + 0.25}] y
+    via1 $right [expr {$balance - 0.75}] y
 
     # inverter, output on the left up to the switch gates
     rect metal1 [expr {$x - 1.7}] [expr {$pullup - 0.5}] [expr {$x - 0.22}] [expr {$pullup - 0.2}]
     rect metal1 [expr {$x - 1.7}] [expr {$pulldown - 0.35}] [expr {$x - 0.22}] [expr {$pulldown - 0.05}]
-    via1 [expr {$x + 0.22}] [expr {$pullup - 0.79}]
-    via1 [expr {$x + 0.22}] [expr {$pulldown - 0.44}]
+    via1 [expr {$x + 0.22}] [expr {$pullup - 0.79}] y
+    via1 [expr {$x + 0.22}] [expr {$pulldown - 0.44}] y
     vertical metal1 [expr {$x - 1.5}] [expr {$pulldown - 0.35}] [expr {$switch + 7.89}]
 
     # gate bit on the right, from its bus below
@@ -308,7 +363,21 @@ proc resistors::bank {} {
     }
     rect metal2 -32.0 [expr {$pullup - 1.0}] 0.0 [expr {$pullup - 0.58}]
     rect metal2 -34.9 [expr {$pulldown - 0.65}] 0.0 [expr {$pulldown - 0.23}]
-    via1 -34.7 [expr {$pulldown - 0.44}]
+    via1 -34.7 [expr {$pulldown - 0.44}] y
+}
+
+# Kelvin landing on an end pad, its straps out to the array's edge
+# The force strap lands four cuts on its part of the pad and the sense line two cuts beside
+# the body, so that the sense line carries no current up to the pad.
+proc resistors::landing {end} {
+    variable ends
+    dict with ends $end {}
+    set x [column $column]
+    lassign $force y1 y2
+    rect metal2 -35.2 $y1 [expr {$x + 0.655}] $y2
+    cuts via1 $x [expr {($y1 + $y2) / 2.0}] 0.29 0.29
+    horizontal metal2 $sense -35.2 [expr {$x + 0.32}]
+    via1 $x $sense
 }
 
 # wiring of one ladder in the array and its taps down to the bank
@@ -322,9 +391,7 @@ proc resistors::ladder {} {
         set c [expr {2 * $i}]
         strap $c [expr {$c + 2}] [expr {$i % 2 == 0 ? "upper" : "top"}] $ladder
     }
-    set z [expr {[row upper 3] + 1.8}]
-    horizontal metal2 $z -35.2 [column 0]
-    via1 [column 0] $z
+    landing z
 
     # column 32 starts below its spare, reached over the spare in metal2
     set y [track top $ladder]
@@ -332,7 +399,7 @@ proc resistors::ladder {} {
     horizontal metal2 $y [expr {[column 30] - 0.2}] [expr {[column 32] + 0.2}]
     stub 30 top $ladder
     vertical metal2 [column 32] $drop $y
-    via1 [column 32] $drop
+    via1 [column 32] $drop y
     vertical metal1 [column 32] [expr {[row upper 3] + 2.7}] 33.6
 
     # across the band to the lower block
@@ -384,16 +451,17 @@ proc resistors::ladder {} {
     via1 $x $y
     horizontal metal2 $y $x [node 1]
 
-    # VSS end through its spare
+    # VSS end through its spare, joined to line 0 in metal1 so that the ladder's current
+    # stays out of the tap's local interconnect
     vertical metal1 [column 1] -37.8 -30.46
     mcon [column 1] -37.8
+    horizontal metal1 -37.8 [node 0] [column 1]
 
     # end of the gain resistor, and the dummy beside it
-    via1 [column 14] -1.84
-    horizontal metal2 -1.84 -35.2 [column 14]
+    landing rx
     via1 [column 13] 1.84
     horizontal metal2 1.84 -34.7 [column 13]
-    via1 -34.7 1.84
+    via1 -34.7 1.84 y
 
     # edge column to the ring
     set x [column -1]
@@ -413,14 +481,16 @@ proc resistors::pin {name layer x1 y1 x2 y2 index} {
     label $name center $layer
     port make $index
     set centre [list [format %.3f [expr {($x1 + $x2) / 2.0}]] [format %.3f [expr {($y1 + $y2) / 2.0}]]]
-    dict set pins $name [list $layer {*}$centre]
+    dict set pins $name [list $layer {*}$centre [format %.3f [expr {abs($y2 - $y1) / 2.0}]]]
 }
 
-# draws core_resistors and returns its pins: name {layer x y}, centres in um
+# draws core_resistors and returns its pins: name {layer x y half-height}, centres in um;
+# NAMEsense is the sense line of each end, unlabelled
 proc resistors::draw {} {
     variable side
     variable pins
     variable rows
+    variable ends
     set previous [cellname list self]
     load core_resistors
     set pins {}
@@ -434,11 +504,11 @@ proc resistors::draw {} {
     set side 1
 
     # ends of RX and of the ladders on the sides, bits and supplies along the bottom
-    set z [expr {[row upper 3] + 1.8}]
-    pin XP metal2 -35.2 -2.04 -34.4 -1.64 1
-    pin XN metal2 34.4 -2.04 35.2 -1.64 2
-    pin ZP metal2 -35.2 [expr {$z - 0.2}] -34.4 [expr {$z + 0.2}] 3
-    pin ZN metal2 34.4 [expr {$z - 0.2}] 35.2 [expr {$z + 0.2}] 4
+    foreach {name end sign index} {XP rx -1 1 XN rx 1 2 ZP z -1 3 ZN z 1 4} {
+        lassign [dict get $ends $end force] y1 y2
+        pin $name metal2 [expr {$sign * 35.2}] $y1 [expr {$sign * 34.4}] $y2 $index
+        dict set pins ${name}sense [list metal2 [expr {$sign * 34.8}] [dict get $ends $end sense] 0.2]
+    }
     set edge -74.2
     foreach bit {0 1 2 3 4} x {-4.8 -3.2 -1.6 0.0 1.6} {
         set bus [expr {-69.0 - 0.8 * $bit}]

@@ -1,0 +1,174 @@
+Core layout
+===========
+
+The core holds both conveyors, the gain resistor RX and both RZ ladders with their switches. It is one layout, drawn by layout/core.tcl in Magic from the kit's device generators, with every wire drawn by the script. ``make layout`` builds build/layout/core.gds, which is never committed. The core measures 532.2 um by 147.6 um.
+
+Floorplan
+---------
+
+The resistor array, the cell core_resistors drawn by layout/resistors.tcl, sits at the centre with RX's centroid at x = 0. Conveyor P, the cell drawn by layout/conveyor.tcl, is placed on the left with its inner edge 10 um from the array, and conveyor N is the same cell mirrored about the vertical through RX's centroid. Each conveyor has an nmos row at the bottom, two channels of metal3 net tracks (one for each row) and a pmos row above them, with the MIM capacitors over both rows. Every device terminal reaches its net's track on metal2, and the capacitor plates reach the pmos channel on metal4.
+
+The lines that both conveyors share cross the array on metal3 at the height of their tracks. The switch bank of each ladder lies below the array, and the gain bits and the supplies of the bank leave the array at its lower edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - INP, INN
+     - metal3
+     - outer edge of conveyor P and N, on the Y track
+   * - ZSP, ZSN
+     - metal3
+     - outer edges, on the ZS track
+   * - ZP, ZN
+     - metal3
+     - over the sense line of each ladder's Z end, at the left and right edge of the array
+   * - VSS, NB, NCAS, VDDA, PB, PCAS, PBC, PPED
+     - metal3
+     - x = 0, on the shared lines across the array
+   * - G0 to G4, VDDA, VSS
+     - metal3
+     - lower edge of the array
+
+Matching patterns
+-----------------
+
+Every matched group is split into equal units placed in a common-centroid pattern, with a dummy at each end of a row of MOS units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Units
+     - Pattern
+   * - M1, M2
+     - four of nfet_01v8_lvt W = 10 um, L = 3 um each
+     - ABBAABBA
+   * - M7, M8
+     - four of four fingers, nfet_01v8 W = 5 um, L = 1 um
+     - ABBAABBA
+   * - M5, M6
+     - four of nfet_01v8_lvt W = 5 um, L = 1 um
+     - ABBAABBA
+   * - ML1, ML2
+     - two of pfet_01v8_lvt W = 5 um, L = 2 um
+     - ABBA
+   * - PMOS sources MSB, MIA, MFB, MFP, MTB
+     - two of pfet_01v8 W = 8 um, L = 2 um each
+     - SIFPTTPFIS
+   * - RX
+     - six of res_high_po_1p41, L = 1.69 um
+     - one row in the band at the array's centre, a dummy at each end
+   * - ladders P and N
+     - 134 of the same unit each
+     - checkerboard of two blocks of four rows, P on the even columns of the upper block and the odd columns of the lower block
+
+Each ladder leaves a spare unit at its Z end and one at its VSS end, placed point-symmetrically, so RX, ladder P and ladder N share one centroid. Ladder N and its switches are the mirror image of ladder P and its switches. The segments of a ladder follow its wiring from the Z end (base of 103 units, then 16, 8, 4, 2 and 1), so segments 8 to 1 lie at the VSS end in the lower block. At gain code 16 those 15 units are shorted, and the units that carry the current lie 2.93 um in x and 2.21 um in y off RX's centroid (P to the right, N to the left), 5.86 um apart.
+
+Kelvin connections
+------------------
+
+RX and each ladder are held at their end pads, so that no wire lies between the resistors' terminals and the points that the loops and the buffers hold.
+
+At X, M2's gates have their own track in the conveyor's nmos channel (Xsense), apart from the X track that the drains of M5 and MIC use. The two leave the conveyor side by side and meet only on the lower pad of RX's end unit. The force strap is metal2 1.145 um wide, turning down from the X track through two via2 cuts, and lands four via1 cuts on the outer part of the pad. The sense line is metal2 0.4 um wide and lands two via1 cuts on the part of the pad next to the resistor body, so it carries no current up to the pad.
+
+At Z, M10's drain reaches the upper pad of the ladder's first unit (the top unit of the outer column) on a metal2 strap 1.18 um wide with four via1 cuts. The port ZP (ZN) leaves the same pad on its own sense line, two via1 cuts beside the body, and rises through two via2 cuts to the metal3 pin. The buffer therefore reads the ladder's terminal, not the end of M10's strap.
+
+X and Xsense, and the Z strap and the port, are one net each in the schematic, and LVS sees them joined on the pads.
+
+Vias
+----
+
+Every contact on the path of RX and of the ladders, and every via of the core's X and Z straps, has at least two cuts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Place
+     - Cuts
+   * - force landing on RX's and each ladder's end pad
+     - four via1
+   * - sense landing on the same pads
+     - two via1
+   * - X and Z straps at their turn from metal3, Z ports
+     - two via2
+   * - ends of the straps between ladder columns
+     - four via1
+   * - ladder taps, node lines, switch and balance terminals, bit buses and supply rails of the bank
+     - two via1
+   * - ladder's VSS end
+     - two mcon, and a metal1 bridge to node line 0 so that the current stays out of the tap's local interconnect
+
+RX's units are joined by metal1 links between neighbouring pads, with no via. Single mcon cuts remain only at the gate contacts inside the kit's generated devices of the switch bank and at the corners of the substrate ring.
+
+Wire resistance
+---------------
+
+Sign-off extracts capacitance only, so wire resistance inside a precision path is invisible to every row. ``make layout-rc`` extracts the core once with resistance and capacitance (layout/rc.toml, ``parasitics = "rc"``) and once with capacitance only, and runs the core bench (benches/core.sp) and the gain from full scale of both signs (benches/core_gain.sp) at tt on each. The figures below come from one run of ``make layout-rc`` on the layout described here, and from the same two extractions of the layout before the Kelvin connections (the scripts of commit 272900c), In every figure the core is the extracted layout and the blocks around it are schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Capacitance only
+     - With wire resistance
+     - Difference
+   * - core_function, Z output at full scale, tt
+     - 0.39665 V
+     - 0.3983 V
+     - +0.42%
+   * - gain at mid codes, tt
+     - 39.665
+     - 39.827
+     - +0.41%
+   * - gain at mid codes, tt, layout of commit 272900c
+     - 39.665
+     - 39.41
+     - -0.64%
+
+The sense-to-pad resistance is the resistance that the force current shares with the sense line, from the point where they meet to the resistor's terminal. It was computed once, outside the make target, by solving Magic's reduced resistance network of each net in the netlists of these runs for a current from the force terminals (M5 and MIC, M10) to the resistor's terminal, with the sense terminals (M2's gates, the Z port) carrying none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - End
+     - Kelvin connections
+     - Layout of commit 272900c
+   * - X, each side
+     - 0.77 ohm
+     - 30.0 ohm
+   * - Z, each side
+     - 10.5 ohm
+     - 36.1 ohm
+
+The terminals now move the gain by -0.04% (X) and +0.01% (Z), within the aim of 0.05%. The gain difference of the whole core, +0.41%, misses that aim. It comes from inside the resistor array. With each unit taken at its nominal value, RX carries 14.4 ohm of extracted interconnect per unit and each ladder at code 16 carries 17.5 ohm per unit. The part that both share comes mostly from the poly contacts of each pad, which the kit's model already counts in its end resistance, and it scales RX and RZ alike. The ladder's excess of about 3 ohm per unit (370 ohm at code 16) lies in the straps between columns, the taps and the switch path to VSS, and raises RZ by about 0.45% against RX. It is trimmed at 27 C with the rest of the gain error, but it follows metal's temperature coefficient rather than the unit's.
+
+How the layout is checked
+-------------------------
+
+signoff/core.toml holds the core to zero errors in both DRC decks, an LVS match, the row core_function on the extracted core and two rows on the matching bench. The bench, benches/matching.py, reads the built GDS with the klayout module. It finds each unit by its instance name, which the layout scripts give each unit as they place it (m11 to m14 for M1, ladderp1 to ladderp134 along ladder P from its Z end, rx1 to rx6). It fails on a missing or extra unit, an unreadable GDS, or an extracted netlist whose unit resistors do not number as the array's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it is
+     - Row
+   * - centroid_um
+     - worst centroid offset between the partners of a matched group, in both conveyors, and between RX, ladder P and ladder N in full
+     - matching_centroid, at most 0.01 um
+   * - mirror_um
+     - worst distance between a unit of conveyor P or ladder P and the mirror image of its partner in conveyor N or ladder N
+     - matching_mirror, at most 0.01 um
+   * - code16_um
+     - worst centroid offset between RX and each ladder and between the ladders, with the ladders at gain code 16
+     - none, measured
+   * - mim_spread_pct
+     - worst spread, within any matched group, of the part of each unit's diffusion or poly that lies under a MIM plate
+     - none, measured
+
+A common-centroid pattern gives zero on the 5 nm grid. The smallest change of pattern, a unit of ladder P exchanged with its neighbour of ladder N, moves each ladder's centroid by 1.89 um / 134 = 0.014 um, and an exchanged pair of M1 and M2 units moves them 2.6 um apart, so 0.01 um passes rounding only. The planted fault tests/faults/core_pair_pattern.patch places M1 and M2 AAAABBBB, which LVS matches and which gives centroid_um = 20.8 um.
+
+On the core built from the layout described here, the bench gives centroid_um = 0, mirror_um = 0, code16_um = 5.86 um and mim_spread_pct = 100. The spread comes from the capacitors over the nmos and pmos rows, which cover one M2 unit to 19% where the other M1 and M2 units are covered wholly, leave one MFB unit uncovered and cover one MFP unit to 93%, while the other PMOS source units are covered wholly.
