@@ -94,56 +94,95 @@ Every contact on the path of RX and of the ladders, and every via of the core's 
      - two via1
    * - X and Z straps at their turn from metal3, Z ports
      - two via2
-   * - ends of the straps between ladder columns
+   * - bridges between neighbouring units of RX
+     - nine via1 on each pad
+   * - ends of the straps between ladder columns on the inner track
+     - nine via1 (six in the bottom zone)
+   * - straps between ladder columns on the outer track
+     - none, metal1 throughout
+   * - drop from the top zone to column 32 of ladder P (column 1 of ladder N)
+     - nine via1
+   * - taps top2 to top4 at their levels
      - four via1
-   * - ladder taps, node lines, switch and balance terminals, bit buses and supply rails of the bank
+   * - switch stripes
+     - a via1 strip over each half finger
+   * - node lines, balance terminals, bit buses and supply rails of the bank
      - two via1
    * - ladder's VSS end
      - two mcon, and a metal1 bridge to node line 0 so that the current stays out of the tap's local interconnect
 
-RX's units are joined by metal1 links between neighbouring pads, with no via. Single mcon cuts remain only at the gate contacts inside the kit's generated devices of the switch bank and at the corners of the substrate ring.
+The straps between ladder columns run in the four zones above and below the blocks, one track for each ladder. A strap on the inner track passes over the other ladder's stubs in metal2 1.0 um wide (0.5 um in the bottom zone). A strap on the outer track crosses nothing and is a metal1 band 1.2 um wide (1.0 um in the bottom zone) without vias. Two outer straps of ladder P stay metal2, the one from column 0, which crosses ladder N's way across the band, and the one to column 33, which passes over ladder N's top0 and top1 taps.
+
+In the switch bank the path of a closed switch stays on metal2. The bars of neighbouring slices are joined at each node line, top3 and top4 come straight down from their levels, and node line 0 goes straight down to a VSS rail 2.4 um wide, so the node lines and their vias carry only the segments' small share of the current.
+
+RX's units are joined by metal2 bridges, which give RX the same wire resistance per unit as a ladder at gain code 16 (see the next section). Single mcon cuts remain only at the gate contacts inside the kit's generated devices of the switch bank and at the corners of the substrate ring.
 
 Wire resistance
 ---------------
 
-Sign-off extracts capacitance only, so wire resistance inside a precision path is invisible to every row. ``make layout-rc`` extracts the core once with resistance and capacitance (layout/rc.toml, ``parasitics = "rc"``) and once with capacitance only, and runs the core bench (benches/core.sp) and the gain from full scale of both signs (benches/core_gain.sp) at tt on each. The figures below come from one run of ``make layout-rc`` on the layout described here, and from the same two extractions of the layout before the Kelvin connections (the scripts of commit 272900c), In every figure the core is the extracted layout and the blocks around it are schematics.
+Sign-off extracts capacitance only, so wire resistance inside a precision path is invisible to every row. ``make layout-rc`` extracts the core once with resistance and capacitance (layout/rc.toml, ``parasitics = "rc"``) and once with capacitance only, and runs the core bench (benches/core.sp) and the gain from full scale of both signs (benches/core_gain.sp) at tt on each. In every figure the core is the extracted layout and the blocks around it are schematics. The aim is a gain difference below 0.05%.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Capacitance only
-     - With wire resistance
+   * - Layout
+     - Run
+     - Gain, capacitance only
+     - Gain, with wire resistance
      - Difference
-   * - core_function, Z output at full scale, tt
-     - 0.39665 V
-     - 0.3983 V
-     - +0.42%
-   * - gain at mid codes, tt
-     - 39.665
-     - 39.827
-     - +0.41%
-   * - gain at mid codes, tt, layout of commit 272900c
+   * - before the Kelvin connections
+     - both extractions of the scripts of commit 272900c
      - 39.665
      - 39.41
      - -0.64%
+   * - Kelvin connections, two via1 cuts at each strap end
+     - ``make layout-rc`` on scripts that were not committed
+     - not recorded
+     - not recorded
+     - +0.49%
+   * - Kelvin connections, four via1 cuts at each strap end
+     - ``make layout-rc`` on the scripts of commit aba2324
+     - 39.665
+     - 39.827
+     - +0.41%
+   * - the layout described here
+     - ``make layout-rc`` on the scripts described here
+     - 39.665
+     - 39.715
+     - +0.126%
 
-The sense-to-pad resistance is the resistance that the force current shares with the sense line, from the point where they meet to the resistor's terminal. It was computed once, outside the make target, by solving Magic's reduced resistance network of each net in the netlists of these runs for a current from the force terminals (M5 and MIC, M10) to the resistor's terminal, with the sense terminals (M2's gates, the Z port) carrying none.
+In the last run core_function reads 0.39665 V with capacitance only and 0.39714 V with wire resistance (+0.12%). The run took 168 s wall time and 262 s of CPU time.
+
+The remaining +0.126% comes mostly from the way Magic's resistance extraction treats the poly heads of the units, not from the wiring. Each head adds about 10.7 ohm in Magic's network, which the kit's model already counts in its end resistance. The contact between head and metal, about 9.8 ohm of that, is counted for some heads and left out for others, depending on where Magic's walk of each net starts rather than on the geometry. Two identical pairs of linked units drawn 20 um apart in one cell extract as 21.36 ohm and 11.55 ohm, and a net that carries a port always counts both of its heads. In the core, the two X ends and the two junctions on RX's lower pads lose the contact, 4 of RX's 12 heads, while about 69 of each ladder's 238 heads lose it, most of them in the links inside the columns. RX therefore reads short against the ladders, which raises the difference by about 0.12%. The same effect made the X end of the previous layout read 0.77 ohm from sense to pad against 10.5 ohm at Z. With every head counted, both ends read the head alone (10.6 ohm and 10.5 ohm).
+
+The wiring's own part was found by solving Magic's network of the same extraction once more with a port on one head of every net, so that every head is counted, with each unit at its nominal 667.1 ohm and each closed switch finger at 50.3 ohm (nfet_01v8, W = 15 um, at tt). The network was driven from M10's drains and read at the Z ports, and driven from the drains of M5 and MIC and read at M2's gates. The share of each wire follows from the force current and the current of the reverse reading. This was computed outside the make target, on extractions of the same GDS files made with the commands that signoff's rc extraction uses, which give the same network as signoff's own.
 
 .. list-table::
    :header-rows: 1
 
-   * - End
-     - Kelvin connections
-     - Layout of commit 272900c
-   * - X, each side
-     - 0.77 ohm
-     - 30.0 ohm
-   * - Z, each side
-     - 10.5 ohm
-     - 36.1 ohm
+   * - Figure, every head counted
+     - Layout of commit aba2324
+     - Layout described here
+   * - gain difference from the network
+     - +0.29%
+     - +0.004%
+   * - wire resistance of RX per unit
+     - 21.2 ohm
+     - 22.1 ohm
+   * - wire resistance of each ladder per unit, gain code 16
+     - 23.2 ohm
+     - 22.2 ohm
+   * - straps between columns, each ladder
+     - 139 ohm
+     - 40 ohm
+   * - switch path from top3 to VSS, each ladder
+     - 92 ohm
+     - 50 ohm
+   * - way across the band, each ladder
+     - 4.0 ohm
+     - 1.5 ohm
 
-The terminals now move the gain by -0.04% (X) and +0.01% (Z), within the aim of 0.05%. The gain difference of the whole core, +0.41%, misses that aim. It comes from inside the resistor array. With each unit taken at its nominal value, RX carries 14.4 ohm of extracted interconnect per unit and each ladder at code 16 carries 17.5 ohm per unit. The part that both share comes mostly from the poly contacts of each pad, which the kit's model already counts in its end resistance, and it scales RX and RZ alike. The ladder's excess of about 3 ohm per unit (370 ohm at code 16) lies in the straps between columns, the taps and the switch path to VSS, and raises RZ by about 0.45% against RX. It is trimmed at 27 C with the rest of the gain error, but it follows metal's temperature coefficient rather than the unit's.
+Both figures per unit contain the two heads of each unit (about 21.4 ohm). The rest of the ladder's wiring, about 92 ohm at gain code 16, lies in the straps between columns and in the switch path, much of which is the extracted source and drain contacts of the four closed switches. RX's bridges add 5.5 ohm, which is the same wire resistance per unit, so RZ / RX no longer depends on the wiring at 27 C and follows it only weakly with temperature. No layout change found here sets which heads Magic counts, so the figure of ``make layout-rc`` stays near +0.1% until the extraction counts every head.
 
 How the layout is checked
 -------------------------

@@ -134,28 +134,53 @@ proc resistors::zone {name} {
 }
 
 # ladder P takes the inner track in the top and lower zones, ladder N in the others
-proc resistors::track {name ladder} {
+proc resistors::inner {name ladder} {
+    expr {($name in {top lower}) == ($ladder eq "p")}
+}
+
+# Straps on the inner track are metal2, since they pass over the other ladder's stubs, and
+# land nine via1 cuts on each stub. Straps on the outer track are a wide metal1 band without
+# vias. The bottom zone keeps a narrower inner track and six cuts, because top1's tap turns
+# to metal1 just below the block there.
+proc resistors::lane {name ladder} {
     lassign [zone $name] edge direction
-    if {($name in {top lower}) == ($ladder eq "p")} {
-        expr {$edge + $direction * 1.0}
+    if {[inner $name $ladder]} {
+        lassign [expr {$name eq "bottom" ? {1.0 0.25 0.29} : {0.8 0.5 0.45}}] offset half cut
+        return [list metal2 [expr {$edge + $direction * $offset}] $half $cut]
+    }
+    set near [expr {$name eq "bottom" ? 1.46 : 1.42}]
+    set far [expr {$name eq "bottom" ? 2.46 : 2.64}]
+    list metal1 [expr {$edge + $direction * ($near + $far) / 2.0}] [expr {($far - $near) / 2.0}] 0.29
+}
+
+proc resistors::track {name ladder} {
+    lindex [lane $name $ladder] 1
+}
+
+# stub from the pads at the block's edge into the track, ending on via1 cuts for metal2
+proc resistors::stub {c name ladder {layer metal2}} {
+    lassign [zone $name] edge direction
+    lassign [lane $name $ladder] kind y half cut
+    set x [column $c]
+    if {$layer eq "metal2"} {
+        rect metal1 [expr {$x - 0.45}] [expr {$edge - $direction * 0.2}] [expr {$x + 0.45}] [expr {$y + $direction * ($cut + 0.03)}]
+        cuts via1 $x $y 0.45 $cut
     } else {
-        expr {$edge + $direction * 1.7}
+        rect metal1 [expr {$x - 0.45}] [expr {$edge - $direction * 0.2}] [expr {$x + 0.45}] $y
     }
 }
 
-proc resistors::stub {c name ladder} {
-    lassign [zone $name] edge direction
-    set x [column $c]
-    set y [track $name $ladder]
-    vertical metal1 $x [expr {$edge - $direction * 0.2}] [expr {$y + $direction * 0.2}]
-    cuts via1 $x $y 0.29 0.29
-}
-
-proc resistors::strap {a b name ladder} {
-    set y [track $name $ladder]
-    horizontal metal2 $y [expr {[column $a] - 0.2}] [expr {[column $b] + 0.2}]
-    stub $a $name $ladder
-    stub $b $name $ladder
+# strap from column a to column b, in the lane's layer unless told otherwise
+proc resistors::strap {a b name ladder {layer auto}} {
+    lassign [lane $name $ladder] kind y half cut
+    if {$layer eq "auto"} {
+        set layer $kind
+    } elseif {$layer ne $kind} {
+        set half 0.3
+    }
+    rect $layer [expr {[column $a] - 0.48}] [expr {$y - $half}] [expr {[column $b] + 0.48}] [expr {$y + $half}]
+    stub $a $name $ladder $layer
+    stub $b $name $ladder $layer
 }
 
 # the pads of a unit lie 0.79 to 2.895 um from its centre
@@ -236,8 +261,15 @@ proc resistors::units {} {
     }
     dummy 13 0.0
     dummy 20 0.0
+
+    # Neighbouring units of RX are joined by metal2 bridges on nine via1 cuts per pad, the
+    # same cuts as the ladders' inner straps. This gives each unit of RX about the wire
+    # resistance that each unit of a ladder carries at gain code 16, so RZ / RX keeps its
+    # ratio when metal and vias drift with temperature.
     foreach {a b y} {14 15 1.84 15 16 -1.84 16 17 1.84 17 18 -1.84 18 19 1.84} {
-        rect metal1 [expr {[column $a] + 0.5}] [expr {$y - 0.85}] [expr {[column $b] - 0.5}] [expr {$y + 0.85}]
+        rect metal2 [expr {[column $a] - 0.48}] [expr {$y - 0.48}] [expr {[column $b] + 0.48}] [expr {$y + 0.48}]
+        cuts via1 [column $a] $y 0.45 0.45
+        cuts via1 [column $b] $y 0.45 0.45
     }
 }
 
@@ -277,14 +309,15 @@ proc resistors::slice {k} {
     place sky130_fd_pr__pfet_01v8 pullup$tag$k $x $pullup {w 2 l 0.15 nf 1 guard 0 topc 1 botc 0}
     place sky130_fd_pr__nfet_01v8 pulldown$tag$k $x $pulldown {w 1 l 0.15 nf 1 guard 0 topc 1 botc 0}
 
-    # switch stripes on two metal2 bars
-    rect metal2 [expr {$left - 0.2}] [expr {$switch + 0.2}] [expr {$x + 1.12}] [expr {$switch + 1.4}]
-    rect metal2 [expr {$x - 0.64}] [expr {$switch - 1.4}] [expr {$right + 0.2}] [expr {$switch - 0.2}]
+    # Switch stripes on two metal2 bars, each over most of its half of the fingers, so that
+    # the current enters the stripes along their length rather than at the centre alone.
+    rect metal2 [expr {$left - 0.2}] [expr {$switch + 0.2}] [expr {$x + 1.12}] [expr {$switch + 6.5}]
+    rect metal2 [expr {$x - 0.64}] [expr {$switch - 6.5}] [expr {$right + 0.2}] [expr {$switch - 0.2}]
     foreach stripe {0 1 2 3 4} {
         set sx [expr {$x + ($stripe - 2) * 0.48}]
-        set y1 [expr {$switch + ($stripe % 2 == 0 ? 0.27 : -1.33)}]
-        rect metal1 [expr {$sx - 0.16}] $y1 [expr {$sx + 0.16}] [expr {$y1 + 1.06}]
-        rect via1 [expr {$sx - 0.13}] [expr {$y1 + 0.03}] [expr {$sx + 0.13}] [expr {$y1 + 1.03}]
+        lassign [expr {$stripe % 2 == 0 ? {0.27 6.3} : {-6.3 -0.27}}] y1 y2
+        rect metal1 [expr {$sx - 0.16}] [expr {$switch + $y1}] [expr {$sx + 0.16}] [expr {$switch + $y2}]
+        rect via1 [expr {$sx - 0.13}] [expr {$switch + $y1 + 0.03}] [expr {$sx + 0.13}] [expr {$switch + $y2 - 0.03}]
     }
     via1 $left [expr {$switch + 0.8}] y
     via1 $right [expr {$switch - 0.8}] y
@@ -361,9 +394,21 @@ proc resistors::bank {} {
         via1 [node $b] [expr {$pulldown - 0.44}]
         mcon [node $b] -67.6
     }
-    rect metal2 -32.0 [expr {$pullup - 1.0}] 0.0 [expr {$pullup - 0.58}]
-    rect metal2 -34.9 [expr {$pulldown - 0.65}] 0.0 [expr {$pulldown - 0.23}]
+    rect metal2 [expr {[node 0] + 2.0}] [expr {$pullup - 1.0}] 0.0 [expr {$pullup - 0.58}]
+    rect metal2 -34.9 -68.4 0.0 [expr {$pulldown - 0.23}]
     via1 -34.7 [expr {$pulldown - 0.44}] y
+
+    # The switches' own path stays on metal2. The bars of neighbouring slices are joined at
+    # each node line, top3 and top4 come straight down from their levels, and line 0 goes
+    # straight down to the VSS rail, which leaves the node lines and their vias out of it.
+    for {set b 1} {$b <= 4} {incr b} {
+        rect metal2 [expr {[node $b] - 0.5}] [expr {$switch - 1.4}] [expr {[node $b] + 0.5}] [expr {$switch + 1.4}]
+    }
+    foreach b {4 5} {
+        set y [lindex $levels [expr {$b - 1}]]
+        rect metal2 [expr {[node $b] - 0.5}] [expr {$switch - 1.4}] [expr {[node $b] + 0.5}] [expr {$y + 0.3}]
+    }
+    rect metal2 [expr {[node 0] - 0.5}] [expr {$pulldown - 0.65}] [expr {[node 0] + 0.5}] [expr {$switch + 1.4}]
 }
 
 # Kelvin landing on an end pad, its straps out to the array's edge
@@ -387,32 +432,35 @@ proc resistors::ladder {} {
     set ladder [expr {$side > 0 ? "p" : "n"}]
 
     # upper block, even columns from the Z end at column 0
+    # The strap from column 0 crosses the other ladder's way across the band, and the one to
+    # column 33 below passes over the other ladder's top0 and top1 taps, so both stay metal2.
     for {set i 0} {$i < 15} {incr i} {
         set c [expr {2 * $i}]
-        strap $c [expr {$c + 2}] [expr {$i % 2 == 0 ? "upper" : "top"}] $ladder
+        strap $c [expr {$c + 2}] [expr {$i % 2 == 0 ? "upper" : "top"}] $ladder \
+            [expr {$c == 0 ? "metal2" : "auto"}]
     }
     landing z
 
     # column 32 starts below its spare, reached over the spare in metal2
     set y [track top $ladder]
     set drop [expr {[row upper 2] + 2.1}]
-    horizontal metal2 $y [expr {[column 30] - 0.2}] [expr {[column 32] + 0.2}]
+    rect metal2 [expr {[column 30] - 0.48}] [expr {$y - 0.3}] [expr {[column 32] + 0.3}] [expr {$y + 0.3}]
     stub 30 top $ladder
-    vertical metal2 [column 32] $drop $y
-    via1 [column 32] $drop y
+    rect metal2 [expr {[column 32] - 0.5}] $drop [expr {[column 32] + 0.5}] $y
+    cuts via1 [column 32] $drop 0.45 0.45
     vertical metal1 [column 32] [expr {[row upper 3] + 2.7}] 33.6
 
     # across the band to the lower block
-    vertical metal1 [column 32] 5.9 -0.2
-    horizontal metal1 0.0 [column 32] [column 33]
-    vertical metal1 [column 33] 0.2 -5.9
+    rect metal1 [expr {[column 32] - 0.5}] -0.5 [expr {[column 32] + 0.5}] 5.9
+    rect metal1 [expr {[column 32] - 0.5}] -0.5 [expr {[column 33] + 0.5}] 0.5
+    rect metal1 [expr {[column 33] - 0.5}] -5.9 [expr {[column 33] + 0.5}] 0.5
 
     # lower block, odd columns from 33 back to the VSS end at column 1
     set taps {}
     for {set j 0} {$j < 16} {incr j} {
         set c [expr {33 - 2 * $j}]
         if {$j % 2 == 0} {
-            strap [expr {$c - 2}] $c bottom $ladder
+            strap [expr {$c - 2}] $c bottom $ladder [expr {$c == 33 ? "metal2" : "auto"}]
             if {$j in {8 12 14}} {
                 lappend taps [expr {$c - 1.5}]
             }
@@ -427,15 +475,16 @@ proc resistors::ladder {} {
         set x [column $tap]
         set y [lindex $levels [expr {$b - 1}]]
         via1 $x $bottom
-        vertical metal1 $x [expr {$y - 0.2}] $bottom
-        via1 $x $y
-        horizontal metal2 $y $x [node $b]
+        vertical metal1 $x [expr {$y - 0.32}] $bottom
+        cuts via1 $x $y 0.29 0.29
+        rect metal2 $x [expr {$y - 0.3}] [node $b] [expr {$y + 0.3}]
     }
 
     # top1 from its strap above the block, top0 from inside column 1
     set x [column 1.5]
     set y [lindex $levels 1]
     vertical metal2 $x -31.11 [track lower $ladder]
+    via1 $x [track lower $ladder]
     via1 $x -31.11
     vertical metal1 $x [expr {$y - 0.2}] -31.11
     via1 $x $y
