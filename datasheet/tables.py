@@ -12,10 +12,10 @@ CORNERS = ["tt", "slow", "fast"]
 HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"^(?P<corner>[a-z_]+)(?: sample (?P<sample>\d+))?(?P<at>(?: [a-z_]+=\S+)*)$")
 
-SOURCES = {
-    "haucia": "extracted core, schematic bias, trim DAC and buffers",
-    "core": "extracted core",
-}
+EXTRACTED = "extracted core, schematic bias, trim DAC and buffers"
+SCHEMATIC = "schematic"
+# the settle row's limit, which a conversion after a short off time must also meet
+SETTLE_MV = 0.8
 
 GROUPS = [
     ("Function", ["function_tt", "function", "core_function", "settle"]),
@@ -100,8 +100,25 @@ PARAMETERS = [
     ("f_core", "Core pole", "MHz", 1e-6, "{:.3f}"),
     ("f_buffer", "Buffer pole", "MHz", 1e-6, "{:.3f}"),
     ("t_wake", "Wake delay after EN", "ns", 1e9, "{:.1f}"),
-    ("tau_wake", "Wake time constant", "ns", 1e9, "{:.1f}"),
+    ("f_wake", "Wake rise, natural frequency", "MHz", 1e-6, "{:.3f}"),
+    ("zeta_wake", "Wake rise, damping", "", 1.0, "{:.3f}"),
+    ("v_bump", "Lift of both outputs during the wake", "V", 1.0, "{:.3f}"),
+    ("t_bump", "Time of the lift's top after EN", "ns", 1e9, "{:.1f}"),
+    ("w_bump", "Width of the lift", "ns", 1e9, "{:.1f}"),
+    ("out_low", "Lowest output", "V", 1.0, "{:.4f}"),
+    ("out_high", "Highest output", "V", 1.0, "{:.4f}"),
 ]
+
+INTEGRATION = [
+    ("Supply", ["supply_current", "conversion_energy"]),
+    ("Input", ["input_capacitance", "input_leakage_on", "input_leakage_off", "cmrr_10k", "cmrr_100k", "cmrr_1meg",
+               "cm_step_size", "cm_step_peak", "cm_step_settle", "psrr_dc", "psrr_100k"]),
+    ("Output", ["output_high", "output_low", "output_resistance"]),
+    ("Reference", ["vref_tracking", "vref_output_high", "vref_output_low", "vref_current", "vref_capacitance"]),
+    ("Control pins", ["en_vil", "en_vih", "code_gain_vil", "code_gain_vih", "code_offset_vil", "code_offset_vih"]),
+    ("Noise", ["conversion_noise"]),
+]
+OFF_ROW = re.compile(r"^off_(\d+)ns$")
 
 
 class InputError(Exception):
@@ -159,10 +176,46 @@ def read_values(path):
             "at": match["at"].strip(),
             "value": number_value,
             "unit": unit,
+            "netlist": netlist,
         })
     if not entries:
         raise InputError(f"{path}: no values")
     return entries
+
+
+def read_source(path):
+    """what a run simulated, from the header of its netlist of the core"""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such netlist")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise InputError(f"{path}:1: no header line")
+    return EXTRACTED if "extracted by Magic" in lines[0] else SCHEMATIC
+
+
+def read_area(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such area file")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise InputError(f"{path}:{number}: cannot read '{line}'")
+        found[fields[0]] = fields[1]
+    for name in ("layout", "cell", "width_um", "height_um", "area_um2"):
+        if name not in found:
+            raise InputError(f"{path}: no {name}")
+    for name in ("width_um", "height_um", "area_um2"):
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise InputError(f"{path}: {name} '{found[name]}' is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise InputError(f"{path}: {name} '{found[name]}' is not a positive number")
+        found[name] = value
+    return found
 
 
 def read_parameters(path):
@@ -239,6 +292,19 @@ def summarize(entries, spec):
     return summary
 
 
+def shown(summary, spec):
+    """the minimum, typical and maximum cells: a spread only where a run measured one"""
+    if summary is None:
+        return "", "", ""
+    if summary["count"] > 1:
+        return number(summary["least"]), number(summary["typical"]), number(summary["greatest"])
+    if summary["typical"] is not None:
+        return "", number(summary["typical"]), ""
+    if "min" in spec:
+        return number(summary["least"]), "", ""
+    return "", "", number(summary["greatest"])
+
+
 def number(value):
     if value is None:
         return ""
@@ -247,7 +313,10 @@ def number(value):
     if abs(value) < 1e-3:
         return f"{value:.2g}"
     text = f"{value:#.4g}"
-    return text if "e" not in text else f"{value:.4f}"
+    if "e" in text:
+        return f"{value:.4f}"
+    # four significant figures with nothing after the point leave a bare point
+    return text.rstrip(".")
 
 
 def bound(value):
@@ -305,10 +374,13 @@ def collect(values, core_values, specs, core_specs):
     return by_row
 
 
-def source_text(row, source):
+def source_text(row, source, haucia_source, entries):
     if row == "model":
-        return "model against " + SOURCES["haucia"]
-    return SOURCES[source]
+        return "model against " + haucia_source
+    if source == "haucia":
+        return haucia_source
+    netlists = {entry["netlist"] for entry in entries}
+    return "extracted core" if netlists == {"layout"} else "core schematic"
 
 
 def list_table(title, widths, header, rows):
@@ -322,7 +394,7 @@ def list_table(title, widths, header, rows):
     return lines
 
 
-def characteristics(by_row, specs, core_specs, run, generator):
+def characteristics(by_row, specs, core_specs, run, generator, haucia_source):
     every = dict(specs)
     every.update(core_specs)
     placed = [row for _, rows in GROUPS for row in rows]
@@ -342,13 +414,11 @@ def characteristics(by_row, specs, core_specs, run, generator):
             rows.append([
                 f"{NAMES.get(row, spec.get('about', row))} ({row})",
                 conditions,
-                number(summary["least"]) if summary else "",
-                number(summary["typical"]) if summary else "",
-                number(summary["greatest"]) if summary else "",
+                *shown(summary, spec),
                 spec.get("unit", ""),
                 limit_text(spec),
                 status_text(spec, summary),
-                source_text(row, source),
+                source_text(row, source, haucia_source, entries),
             ])
     lines = [f".. generated by {generator}", ""]
     lines += list_table(f"Electrical characteristics, {run}", [14, 18, 7, 7, 7, 5, 10, 14, 12], header, rows)
@@ -381,13 +451,105 @@ def by_corner(by_row, specs, core_specs, run, generator):
     return "\n".join(lines) + "\n"
 
 
+def read_integration(directory, specs):
+    """the datasheet decks' values, each BENCH.csv beside BENCH.source, the header of its run's core netlist"""
+    directory = Path(directory)
+    if not directory.is_dir():
+        raise InputError(f"{directory}: no such folder of datasheet values")
+    files = sorted(directory.glob("*.csv"))
+    if not files:
+        raise InputError(f"{directory}: no datasheet values")
+    by_row = {}
+    for path in files:
+        source = read_source(path.with_suffix(".source"))
+        for entry in read_values(path):
+            if entry["row"] not in specs:
+                raise InputError(f"{path}: row '{entry['row']}' is not in the datasheet's configuration")
+            spec = specs[entry["row"]]
+            if entry["unit"] != spec.get("unit", ""):
+                raise InputError(f"{path}: row '{entry['row']}' has the unit '{entry['unit']}', "
+                                 f"configuration says '{spec.get('unit', '')}'")
+            entry["source"] = source
+            by_row.setdefault(entry["row"], []).append(entry)
+    return by_row
+
+
+def minimum_off_time(by_row, limit=SETTLE_MV):
+    """the shortest tested off time from which every longer one settles within the limit at every
+    corner, or None, and the worst error at each off time"""
+    errors = {}
+    for row, entries in by_row.items():
+        match = OFF_ROW.match(row)
+        if match:
+            errors[int(match[1])] = max(entry["value"] for entry in entries)
+    if not errors:
+        raise InputError("no output errors after an off time")
+    shortest = None
+    for off in sorted(errors, reverse=True):
+        if errors[off] > limit:
+            break
+        shortest = off
+    return shortest, errors
+
+
+def integration(by_row, specs, area, run, generator):
+    header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Source"]
+    rows = []
+    for group, names in INTEGRATION:
+        for row in names:
+            spec = specs[row]
+            entries = by_row.get(row, [])
+            summary = summarize(entries, spec) if entries else None
+            sources = ", ".join(sorted({entry["source"] for entry in entries})) or "not in this run"
+            rows.append([f"{spec.get('about', row)} ({row})", corners_text(entries, True) if entries else "",
+                         *shown(summary, spec), spec.get("unit", ""), sources])
+
+    shortest, errors = minimum_off_time(by_row)
+    off_entries = [entry for row, entries in by_row.items() if OFF_ROW.match(row) for entry in entries]
+    tested = f"tested from {min(errors)} to {max(errors)} ns at {corners_text(off_entries, False)}"
+    if shortest is None:
+        rows.append(["Minimum off time", f"no tested off time settles within {bound(SETTLE_MV)} mV, {tested}",
+                     "", "", "", "ns", ", ".join(sorted({entry["source"] for entry in off_entries}))])
+    else:
+        rows.append(["Minimum off time", f"every off time from this one up settles within {bound(SETTLE_MV)} mV "
+                     f"3 us after EN, {tested}", str(shortest), "", "", "ns",
+                     ", ".join(sorted({entry["source"] for entry in off_entries}))])
+    rows.append(["Core area", f"top cell {area['cell']}, {area['width_um']:.1f} um by {area['height_um']:.1f} um",
+                 "", f"{area['area_um2']:.0f}", "", "um2", f"built layout {area['layout']}"])
+    lines = [f".. generated by {generator}", ""]
+    lines += list_table(f"Integration figures from the datasheet decks, {run}", [18, 22, 7, 7, 7, 5, 14],
+                        header, rows)
+    return "\n".join(lines) + "\n"
+
+
+def off_times(by_row, run, generator):
+    _, errors = minimum_off_time(by_row)
+    rows = []
+    for off in sorted(errors, reverse=True):
+        entries = by_row[f"off_{off}ns"]
+        cells = [str(off)]
+        for corner in CORNERS:
+            values = [entry["value"] for entry in entries if entry["corner"] == corner]
+            cells.append(number(values[0]) if len(values) == 1 else "")
+        rows.append(cells)
+    lines = [f".. generated by {generator}", ""]
+    lines += list_table(f"Output error 3 us after a re-enable, against the time EN was low before it, {run}",
+                        [25, 25, 25, 25], ["Off time (ns)", "tt (mV)", "slow (mV)", "fast (mV)"], rows)
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet tables from sign-off values")
     parser.add_argument("--values", required=True)
     parser.add_argument("--core-values", required=True)
     parser.add_argument("--model-params", required=True)
     parser.add_argument("--run", required=True)
+    parser.add_argument("--netlist", required=True, help="the sign-off run's netlist of the core")
+    parser.add_argument("--integration", required=True, help="folder of the datasheet decks' values")
+    parser.add_argument("--integration-run", required=True, help="label of the datasheet decks' runs")
+    parser.add_argument("--area", required=True, help="the core's size from datasheet/area.py")
     parser.add_argument("--config", default="signoff/haucia.toml")
+    parser.add_argument("--datasheet-config", default="datasheet/datasheet.toml")
     parser.add_argument("--core-config", default="signoff/core.toml")
     parser.add_argument("--root", default=".")
     parser.add_argument("--out", required=True)
@@ -401,17 +563,31 @@ def main(argv=None):
         core_specs = load_config(root, arguments.core_config)
         by_row = collect(read_values(arguments.values), read_values(arguments.core_values), specs, core_specs)
         parameters = model_parameters(arguments.model_params, arguments.run, parameters_generator)
+        haucia_source = read_source(arguments.netlist)
+        datasheet_specs = load_config(root, arguments.datasheet_config)
+        deck_rows = read_integration(arguments.integration, datasheet_specs)
+        area = read_area(arguments.area)
+        integration_generator = f"datasheet/tables.py from {arguments.integration} and {arguments.area}"
+        integration_text = integration(deck_rows, datasheet_specs, area, arguments.integration_run,
+                                       integration_generator)
+        off_text = off_times(deck_rows, arguments.integration_run, integration_generator)
     except InputError as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "model_parameters.rst").write_text(parameters)
-    (out / "characteristics.rst").write_text(characteristics(by_row, specs, core_specs, arguments.run, generator))
+    (out / "characteristics.rst").write_text(characteristics(by_row, specs, core_specs, arguments.run, generator,
+                                                             haucia_source))
+    (out / "integration.rst").write_text(integration_text)
+    (out / "off_time.rst").write_text(off_text)
     (out / "corners.rst").write_text(by_corner(by_row, specs, core_specs, arguments.run, generator))
     for row in sorted(set(specs) | set(core_specs)):
         if row not in by_row:
             print(f"tables: row '{row}' is not in this run", file=sys.stderr)
+    for row in sorted(set(datasheet_specs) - set(specs)):
+        if row not in deck_rows:
+            print(f"tables: datasheet row '{row}' is not in the decks' values", file=sys.stderr)
     return 0
 
 

@@ -8,11 +8,13 @@ from pathlib import Path
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import area
 import tables
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 RUN = "signoff run of the test cases"
+DECKS = "datasheet decks of the test cases"
 
 
 def summaries(values_name):
@@ -25,10 +27,13 @@ def summaries(values_name):
     return {row: tables.summarize(entries, every[row]) for row, (_, entries) in by_row.items()}
 
 
-def generate(values, core_values, model_params=CASES / "datasheet_model"):
+def generate(values, core_values, model_params=CASES / "datasheet_model", netlist=CASES / "datasheet_core_extracted.spice",
+             integration=CASES / "datasheet_integration", area=CASES / "datasheet_area.txt"):
     with tempfile.TemporaryDirectory() as out, contextlib.redirect_stderr(io.StringIO()) as errors:
         status = tables.main(["--values", str(values), "--core-values", str(core_values), "--run", RUN,
-                              "--model-params", str(model_params), "--root", str(ROOT), "--out", out])
+                              "--model-params", str(model_params), "--netlist", str(netlist),
+                              "--integration", str(integration), "--integration-run", DECKS, "--area", str(area),
+                              "--root", str(ROOT), "--out", out])
         texts = {path.name: path.read_text() for path in Path(out).glob("*.rst")}
     return status, texts, errors.getvalue()
 
@@ -60,7 +65,8 @@ class KnownAnswer(unittest.TestCase):
         self.assertIn("missed, worst 420.0 at tt", characteristics)
         self.assertIn("missed (stretch), worst 12.00 at fast", characteristics)
         self.assertIn("not in this run", characteristics)
-        self.assertIn("extracted core, schematic bias, trim DAC and buffers", characteristics)
+        self.assertIn("     - extracted core, schematic bias, trim DAC and buffers\n", characteristics)
+        self.assertIn("     - model against extracted core, schematic bias, trim DAC and buffers\n", characteristics)
         self.assertIn("     - extracted core\n", characteristics)
         self.assertIn("-0.7000 to 0.3000", texts["corners.rst"])
 
@@ -72,6 +78,154 @@ class KnownAnswer(unittest.TestCase):
         self.assertIn("   * - RX (rx)\n     - 4.0000\n     - 4.4000\n     - 3.6000\n     - kohm\n", table)
         self.assertIn("   * - Input offset of the core (vos)\n     - -12.000\n     - 0.000\n     - 25.000\n", table)
         self.assertIn("   * - Wake delay after EN (t_wake)\n     - 400.0\n     - 650.0\n     - 270.0\n", table)
+        self.assertIn("   * - Highest output (out_high)\n     - 1.3480\n     - 1.1170\n     - 1.6000\n     - V\n", table)
+        self.assertIn("   * - Wake rise, natural frequency (f_wake)\n     - 1.900\n     - 1.200\n     - 1.900\n", table)
+
+
+class Columns(unittest.TestCase):
+    def row(self, characteristics, name):
+        start = characteristics.index(f"   * - {name}")
+        return characteristics[start:characteristics.index("   * - ", start + 1)].splitlines()
+
+    def test_spread_only_where_measured(self):
+        _, texts, _ = generate(CASES / "datasheet_values.csv", CASES / "datasheet_core_values.csv")
+        characteristics = texts["characteristics.rst"]
+        # one tt value is typical alone, one fast value under a maximum is the maximum alone
+        self.assertEqual(self.row(characteristics, "Enabled supply current")[2:5], ["     - ", "     - 420.0", "     - "])
+        self.assertEqual(self.row(characteristics, "Gain error after trim (gain)")[2:5],
+                         ["     - -0.9500", "     - -0.2000", "     - 0.9000"])
+        self.assertEqual(self.row(characteristics, "Bandwidth")[2:5], ["     - 1.200", "     - ", "     - 1.500"])
+
+    def test_numbers(self):
+        self.assertEqual([tables.number(value) for value in (1768.68, 0.001700, 78553.3, -0.95, 0)],
+                         ["1769", "0.001700", "78553.3000", "-0.9500", "0"])
+
+    def test_single_values(self):
+        tt = {"least": 1.0, "typical": 1.0, "greatest": 1.0, "count": 1}
+        fast = {"least": 3.2, "typical": None, "greatest": 3.2, "count": 1}
+        self.assertEqual(tables.shown(tt, {"max": 2}), ("", "1.000", ""))
+        self.assertEqual(tables.shown(fast, {"max": 500}), ("", "", "3.200"))
+        self.assertEqual(tables.shown(fast, {"min": 1}), ("3.200", "", ""))
+        self.assertEqual(tables.shown(None, {}), ("", "", ""))
+
+
+class Sources(unittest.TestCase):
+    def test_netlist_header(self):
+        self.assertEqual(tables.read_source(CASES / "datasheet_core_extracted.spice"),
+                         "extracted core, schematic bias, trim DAC and buffers")
+        self.assertEqual(tables.read_source(CASES / "datasheet_core_schematic.spice"), "schematic")
+
+    def test_schematic_run(self):
+        status, texts, _ = generate(CASES / "datasheet_values.csv", CASES / "datasheet_core_values.csv",
+                                    netlist=CASES / "datasheet_core_schematic.spice")
+        self.assertEqual(status, 0)
+        self.assertIn("     - schematic\n", texts["characteristics.rst"])
+        self.assertNotIn("extracted core, schematic bias", texts["characteristics.rst"])
+        self.assertIn("     - model against schematic\n", texts["characteristics.rst"])
+
+    def test_missing_netlist(self):
+        status, texts, errors = generate(CASES / "datasheet_values.csv", CASES / "datasheet_core_values.csv",
+                                         netlist=CASES / "datasheet_core_absent.spice")
+        self.assertEqual((status, texts), (1, {}))
+        self.assertIn("datasheet_core_absent.spice: no such netlist", errors)
+
+
+class Integration(unittest.TestCase):
+    def setUp(self):
+        self.specs = tables.load_config(ROOT, "datasheet/datasheet.toml")
+        self.rows = tables.read_integration(CASES / "datasheet_integration", self.specs)
+
+    def test_off_time(self):
+        # 200 ns fails at slow, so 100 ns counts for nothing although it settles
+        shortest, errors = tables.minimum_off_time(self.rows)
+        self.assertEqual(shortest, 500)
+        self.assertEqual(errors, {2000: 0.01, 1000: 0.3, 500: 0.7, 200: 1.2, 100: 0.4})
+
+    def test_off_time_reversed(self):
+        reversed_rows = dict(reversed(list(self.rows.items())))
+        for row in reversed_rows:
+            reversed_rows[row] = list(reversed(reversed_rows[row]))
+        self.assertEqual(tables.minimum_off_time(reversed_rows)[0], 500)
+
+    def test_off_time_none(self):
+        failing = {"off_2000ns": [{"value": 0.9}], "off_1000ns": [{"value": 0.1}]}
+        self.assertEqual(tables.minimum_off_time(failing), (None, {2000: 0.9, 1000: 0.1}))
+        with self.assertRaises(tables.InputError):
+            tables.minimum_off_time({"cmrr_10k": [{"value": 80.0}]})
+
+    def test_table(self):
+        status, texts, errors = generate(CASES / "datasheet_values.csv", CASES / "datasheet_core_values.csv")
+        self.assertEqual(status, 0)
+        table = texts["integration.rst"]
+        self.assertTrue(table.startswith(".. generated by datasheet/tables.py"))
+        self.assertIn(DECKS, table)
+        self.assertIn("   * - Enabled supply current, full scale, mid codes (supply_current)\n     - tt, slow, fast\n"
+                      "     - 231.0\n     - 299.0\n     - 445.0\n     - uA\n"
+                      "     - extracted core, schematic bias, trim DAC and buffers\n", table)
+        self.assertIn("     - tt, slow, 2 mismatch samples each\n     - 75.00\n     - 85.60\n     - 93.30\n     - dB\n"
+                      "     - schematic\n", table)
+        self.assertIn("   * - Minimum off time\n", table)
+        self.assertIn("tested from 100 to 2000 ns at tt, slow, fast\n     - 500\n", table)
+        self.assertIn("   * - Core area\n     - top cell core, 532.2 um by 147.6 um\n     - \n     - 78553\n", table)
+        self.assertIn("not in this run", table)
+        self.assertIn("datasheet row 'psrr_dc' is not in the decks' values", errors)
+        self.assertIn("   * - 200\n     - 0.002000\n     - 1.200\n     - 0.005000\n", texts["off_time.rst"])
+
+    def test_unknown_row(self):
+        with self.assertRaises(tables.InputError) as caught:
+            tables.read_integration(CASES / "datasheet_integration_unknown", self.specs)
+        self.assertIn("row 'slew_rate' is not in the datasheet's configuration", str(caught.exception))
+
+    def test_missing_source(self):
+        status, texts, errors = generate(CASES / "datasheet_values.csv", CASES / "datasheet_core_values.csv",
+                                         integration=CASES / "datasheet_integration_unsourced")
+        self.assertEqual((status, texts), (1, {}))
+        self.assertIn("noise_conversion.source: no such netlist", errors)
+
+    def test_missing_folder(self):
+        status, texts, errors = generate(CASES / "datasheet_values.csv", CASES / "datasheet_core_values.csv",
+                                         integration=CASES / "datasheet_integration_absent")
+        self.assertEqual((status, texts), (1, {}))
+        self.assertIn("no such folder of datasheet values", errors)
+
+
+class Area(unittest.TestCase):
+    def test_known(self):
+        area = tables.read_area(CASES / "datasheet_area.txt")
+        self.assertEqual((area["cell"], area["width_um"], area["area_um2"]), ("core", 532.24, 78553.3))
+
+    def test_garbled(self):
+        with self.assertRaises(tables.InputError) as caught:
+            tables.read_area(CASES / "datasheet_area_garbled.txt")
+        self.assertIn("height_um '147.59O' is not a number", str(caught.exception))
+
+    def test_missing(self):
+        status, texts, errors = generate(CASES / "datasheet_values.csv", CASES / "datasheet_core_values.csv",
+                                         area=CASES / "datasheet_area_absent.txt")
+        self.assertEqual((status, texts), (1, {}))
+        self.assertIn("no such area file", errors)
+
+    def test_layout(self):
+        import klayout.db as db
+        with tempfile.TemporaryDirectory() as folder:
+            layout = db.Layout()
+            layout.dbu = 0.001
+            top = layout.create_cell("top")
+            part = layout.create_cell("part")
+            part.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 100000, 50000))
+            top.insert(db.CellInstArray(part.cell_index(), db.Trans(db.Point(20000, 10000))))
+            top.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 10000, 10000))
+            gds = Path(folder) / "block.gds"
+            layout.write(str(gds))
+            out = Path(folder) / "area.txt"
+            self.assertEqual(area.main([str(gds), "--out", str(out)]), 0)
+            found = tables.read_area(out)
+            # the instance reaches 120 um by 60 um from the origin
+            self.assertEqual((found["cell"], found["width_um"], found["height_um"], found["area_um2"]),
+                             ("top", 120.0, 60.0, 7200.0))
+            with contextlib.redirect_stderr(io.StringIO()) as errors:
+                self.assertEqual(area.main([str(Path(folder) / "absent.gds"), "--out", str(out)]), 1)
+            self.assertIn("absent.gds: no such layout", errors.getvalue())
 
 
 class WorstInBothOrders(unittest.TestCase):

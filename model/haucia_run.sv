@@ -1,8 +1,13 @@
 `timescale 1ns/1ps
 
-module haucia_run;
+// a fine resolution by default, since the runner reads static values
+module haucia_run #(
+  parameter real RESOLUTION = 1e-6
+);
 
   real vdd, vin, vcm, vref, enable_ns, sample_ns;
+  string trace;
+  int trace_fd;
   int gain_code, offset_code;
 
   real VDD, INP, INN, VREF, OUTP, OUTN;
@@ -10,7 +15,7 @@ module haucia_run;
   logic [4:0] G;
   logic [5:0] O;
 
-  haucia dut (.VDD, .EN, .INP, .INN, .VREF, .G, .O, .OUTP, .OUTN);
+  haucia #(.RESOLUTION(RESOLUTION)) dut (.VDD, .EN, .INP, .INN, .VREF, .G, .O, .OUTP, .OUTN);
 
   function automatic bit is_finite(real value);
     return value == value && value - value == 0.0;
@@ -64,6 +69,8 @@ module haucia_run;
     check_range("vref", vref, 0.0, vdd);
     check_range("enable", enable_ns, 0.0, 1e9);
     check_range("sample", sample_ns, 0.0, 1e9);
+    trace = "";
+    void'($value$plusargs("trace=%s", trace));
 
     VDD = vdd;
     VREF = vref;
@@ -77,6 +84,18 @@ module haucia_run;
       begin
         #(enable_ns);
         EN = 1'b1;
+      end
+      // outputs every nanosecond up to the sample, for the wake's timing
+      if (trace != "") begin
+        trace_fd = $fopen(trace, "w");
+        if (trace_fd == 0) $fatal(1, "haucia_run: cannot write %s", trace);
+        $fdisplay(trace_fd, "time outp outn");
+        #0.001;
+        while ($realtime < sample_ns) begin
+          $fdisplay(trace_fd, "%.6e %.9e %.9e", $realtime * 1e-9, OUTP, OUTN);
+          #1;
+        end
+        $fclose(trace_fd);
       end
       begin
         // read 1 ps late so that the model's update at the sample time is always included

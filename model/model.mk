@@ -8,7 +8,8 @@ MODEL_BUILD := build/model
 
 # case:pattern, where the pattern must appear in the fatal message
 MODEL_BAD_PARAMS := absent:cannot.open garbled_number:cannot.parse garbled_line:cannot.parse \
-	missing_name:missing.parameter unknown_name:unknown.parameter duplicate_name:duplicate.parameter
+	missing_name:missing.parameter unknown_name:unknown.parameter duplicate_name:duplicate.parameter \
+	zeta_one:zeta_wake.must swing_reversed:out_low.must
 MODEL_BAD_ARGS := gain=32:outside gain=1x:not.an.integer offset=-1:outside vin=1e:not.a.number \
 	sample=ten:not.a.number
 
@@ -24,7 +25,7 @@ $(MODEL_BUILD)/haucia_run.vvp: model/haucia.sv model/haucia_run.sv
 
 model-test: $(MODEL_BUILD)/haucia_tb.vvp $(MODEL_BUILD)/haucia_run.vvp
 	@log=$(MODEL_BUILD)/haucia_tb.log; \
-	$(VVP) -n $(MODEL_BUILD)/haucia_tb.vvp +params=model/haucia_tt.params >$$log 2>&1; status=$$?; \
+	$(VVP) -n $(MODEL_BUILD)/haucia_tb.vvp +params=tests/cases/model_round.params >$$log 2>&1; status=$$?; \
 	grep -E '^(FAIL|model-test:)' $$log; \
 	if [ $$status -ne 0 ] || ! grep -qx 'model-test: PASS' $$log; then \
 		echo "model-test: testbench failed (exit $$status), see $$log" >&2; exit 1; \
@@ -59,6 +60,16 @@ import math, re, subprocess, sys
 vvp, runner, params, directory = sys.argv[1:5]
 vdd = 1.8
 full_scale = 0.8
+
+# the model clamps its outputs at the swing in its parameter file
+swing = {}
+with open(params) as lines:
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in ("out_low", "out_high"):
+            swing[fields[0]] = float(fields[1])
+if len(swing) != 2:
+    sys.exit("sweeps: %s gives no out_low and out_high" % params)
 
 
 def run(gain, offset, vin):
@@ -141,8 +152,10 @@ with open(directory + "/linearity.csv", "w") as table:
         check("linearity_gain_%d" % code, abs(worst) <= 0.1,
               "worst %+.5f%% of 0.8 V, bar 0.1%% (the settle row's share)" % worst)
         clipped = [vin_mv for vin_mv, result in zip(inputs, results)
-                   if not all(1e-6 < result[name] < vdd - 1e-6 for name in ("outp", "outn"))]
-        check("unclipped_gain_%d" % code, not clipped, "outputs inside 0 to %g V" % vdd if not clipped
+                   if not all(swing["out_low"] + 1e-6 < result[name] < swing["out_high"] - 1e-6
+                              for name in ("outp", "outn"))]
+        inside = "outputs inside the swing, %.4f to %.4f V" % (swing["out_low"], swing["out_high"])
+        check("unclipped_gain_%d" % code, not clipped, inside if not clipped
               else "clipped at %s mV" % ", ".join(map(str, clipped)))
 
 with open(directory + "/summary.txt", "w") as summary:

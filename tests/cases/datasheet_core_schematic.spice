@@ -1,0 +1,3 @@
+* core
+.subckt core INP INN
+.ends core
