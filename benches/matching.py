@@ -26,7 +26,7 @@ DEVICE_GROUPS = [
     ("m7/m8", {"m7": 4, "m8": 4}),
     ("m5/m6", {"m5": 4, "m6": 4}),
     ("ml1/ml2", {"ml1": 2, "ml2": 2}),
-    ("pmos sources", {"msb": 2, "mia": 2, "mfb": 2, "mfp": 2, "mtb": 2}),
+    ("pmos sources", {"msb": 2, "mia": 4, "mfb": 4, "mfp": 2, "mtb": 2}),
 ]
 CONVEYORS = ("conveyorp", "conveyorn")
 

@@ -458,8 +458,8 @@ proc stab::lag_margin {phase} {
     expr {$phase + 180 - 360 * round(($phase + 180) / 360.0)}
 }
 
-# low-frequency gain in dB, unity crossing, phase margin there, and the least margin
-# wherever the loop gain is above unity (in band)
+# low-frequency gain in dB, unity crossing, phase margin there, the least margin
+# wherever the loop gain is above unity (in band), and the gain margin
 # The phase is followed continuously. Each time it passes an odd multiple of 180
 # degrees with the gain above unity the plot crosses the real axis left of -1, and
 # crossings that do not cancel are a net encirclement, which fails.
@@ -468,6 +468,7 @@ proc stab::margin {response} {
     set turns 0
     set encirclement 0
     set crossings {}
+    set gains {}
     foreach point $response {
         lassign $point frequency gain
         lassign $gain re im
@@ -506,6 +507,12 @@ proc stab::margin {response} {
             if {$last_magnitude > 1} {
                 set encirclement [expr {$encirclement + entier(floor(($end_phase + 180) / 360.0))
                     - entier(floor(($last_phase + 180) / 360.0))}]
+            } elseif {$magnitude < 1 && floor(($phase + 180) / 360.0) != floor(($last_phase + 180) / 360.0)} {
+                # phase crossover below unity gain: the gain margin
+                set odd [expr {360 * max(floor(($phase + 180) / 360.0), floor(($last_phase + 180) / 360.0)) - 180}]
+                set share [expr {($odd - $last_phase) / ($phase - $last_phase)}]
+                set level [expr {log($last_magnitude) + $share * (log($magnitude) - log($last_magnitude))}]
+                lappend gains [expr {-20 * $level / log(10)}]
             }
             if {$magnitude > 1} {
                 set inband [expr {min($inband, [lag_margin $phase])}]
@@ -526,7 +533,13 @@ proc stab::margin {response} {
             set at $crossing
         }
     }
-    dict create low_db $low_db crossing $at margin $margin inband $inband
+    # with no phase crossover in the sweep, the attenuation at its end bounds the gain margin
+    if {[llength $gains]} {
+        set gain_margin [tcl::mathfunc::min {*}$gains]
+    } else {
+        set gain_margin [expr {-20 * log10([lindex $previous 1])}]
+    }
+    dict create low_db $low_db crossing $at margin $margin inband $inband gain_margin $gain_margin
 }
 
 # peak of a closed-loop X/Y response over its value at the lowest frequency, in dB
@@ -629,9 +642,9 @@ proc stab::main {root} {
                     puts $channel [format "%-5s %-9s peaking %6.2f dB" $name $input $result]
                     continue
                 }
-                puts $channel [format "%-5s %-9s %-7s %8.2f dB %10.4g Hz %7.2f deg, in band %7.2f deg" \
+                puts $channel [format "%-5s %-9s %-7s %8.2f dB %10.4g Hz %7.2f deg, in band %7.2f deg, gain margin %6.2f dB" \
                     $name $input $loop [dict get $result low_db] [dict get $result crossing] \
-                    [dict get $result margin] [dict get $result inband]]
+                    [dict get $result margin] [dict get $result inband] [dict get $result gain_margin]]
             }
         }
     }
@@ -654,6 +667,7 @@ proc stab::main {root} {
     set inband [expr {min([worst $rx6 $conveyor inband min], [worst $rx25 $conveyor inband min])}]
     puts "conv_pm_deg = [worst $rx6 $conveyor margin min]"
     puts "conv_inband_deg = $inband"
+    puts "conv_gm_db = [expr {min([worst $rx6 $conveyor gain_margin min], [worst $rx25 $conveyor gain_margin min])}]"
     puts "conv_loop_db = [worst $rx6 conv_dm low_db min]"
     puts "conv_pm_range2_deg = [worst $rx25 $conveyor margin min]"
     puts "conv_loop_range2_db = [worst $rx25 conv_dm low_db min]"

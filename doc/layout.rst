@@ -1,12 +1,12 @@
 Core layout
 ===========
 
-The core holds both conveyors, the gain resistor RX and both RZ ladders with their switches. It is one layout, drawn by layout/core.tcl in Magic from the kit's device generators, with every wire drawn by the script. ``make layout`` builds build/layout/core.gds, which is never committed. The core measures 532.2 um by 147.6 um.
+The core holds both conveyors, the gain resistor RX and both RZ ladders with their switches. It is one layout, drawn by layout/core.tcl in Magic from the kit's device generators, with every wire drawn by the script. ``make layout`` builds build/layout/core.gds, which is never committed. The core measures 996.6 um by 148.8 um.
 
 Floorplan
 ---------
 
-The resistor array, the cell core_resistors drawn by layout/resistors.tcl, sits at the centre with RX's centroid at x = 0. Conveyor P, the cell drawn by layout/conveyor.tcl, is placed on the left with its inner edge 10 um from the array, and conveyor N is the same cell mirrored about the vertical through RX's centroid. Each conveyor has an nmos row at the bottom, two channels of metal3 net tracks (one for each row) and a pmos row above them, with the MIM capacitors over both rows. Every device terminal reaches its net's track on metal2, and the capacitor plates reach the pmos channel on metal4.
+The resistor array, the cell core_resistors drawn by layout/resistors.tcl, sits at the centre with RX's centroid at x = 0. Conveyor P, the cell drawn by layout/conveyor.tcl, is placed on the left with its inner edge 10 um from the array, and conveyor N is the same cell mirrored about the vertical through RX's centroid. Each conveyor has an nmos row at the bottom, two channels of metal3 net tracks (one for each row) and a pmos row above them. The MIM capacitors of the X loop stand in six columns at the outer end of the cell, over no device, so that no matched group lies partly under a plate. Every device terminal reaches its net's track on metal2, and the capacitor plates reach the channels on metal4.
 
 The lines that both conveyors share cross the array on metal3 at the height of their tracks. The switch bank of each ladder lies below the array, and the gain bits and the supplies of the bank leave the array at its lower edge.
 
@@ -56,8 +56,8 @@ Every matched group is split into equal units placed in a common-centroid patter
      - two of pfet_01v8_lvt W = 5 um, L = 2 um
      - ABBA
    * - PMOS sources MSB, MIA, MFB, MFP, MTB
-     - two of pfet_01v8 W = 8 um, L = 2 um each
-     - SIFPTTPFIS
+     - two of pfet_01v8 W = 8 um, L = 2 um each for MSB, MFP and MTB, four each for MIA and MFB
+     - SIFPIFTTFIPFIS
    * - RX
      - six of res_high_po_1p41, L = 1.69 um
      - one row in the band at the array's centre, a dummy at each end
@@ -210,4 +210,4 @@ signoff/core.toml holds the core to zero errors in both DRC decks, an LVS match,
 
 A common-centroid pattern gives zero on the 5 nm grid. The smallest change of pattern, a unit of ladder P exchanged with its neighbour of ladder N, moves each ladder's centroid by 1.89 um / 134 = 0.014 um, and an exchanged pair of M1 and M2 units moves them 2.6 um apart, so 0.01 um passes rounding only. The planted fault tests/faults/core_pair_pattern.patch places M1 and M2 AAAABBBB, which LVS matches and which gives centroid_um = 20.8 um.
 
-On the core built from the layout described here, the bench gives centroid_um = 0, mirror_um = 0, code16_um = 5.86 um and mim_spread_pct = 100. The spread comes from the capacitors over the nmos and pmos rows, which cover one M2 unit to 19% where the other M1 and M2 units are covered wholly, leave one MFB unit uncovered and cover one MFP unit to 93%, while the other PMOS source units are covered wholly.
+On the core built from the layout described here, the bench gives centroid_um = 0, mirror_um = 0, code16_um = 5.86 um and mim_spread_pct = 0 (every matched group lies wholly clear of the capacitors). Before the capacitors were moved to their own columns, the spread was 100%: the plates over the device rows covered one M2 unit to 19% where the other M1 and M2 units were covered wholly, left one MFB unit uncovered and covered one MFP unit to 93%.

@@ -1,11 +1,12 @@
 # conveyor cell: two rows of generated devices with a channel of metal3 net tracks each
 #
-# nmos row at the bottom, pmos row above the channels, mim capacitors over both rows.
-# Every terminal rises (nmos) or drops (pmos) on metal2 to its own net's track, and the
-# capacitor plates reach the pmos channel on metal4. Matching groups, dummies at both ends:
+# nmos row at the bottom, pmos row above the channels, mim capacitors in columns left of
+# both rows, over no device. Every terminal rises (nmos) or drops (pmos) on metal2 to its
+# own net's track, and the capacitor plates reach the pmos channel on metal4. X, Xsense and Z take two cuts in every via but the gate contacts of m2.
+# Matching groups, dummies at both ends:
 #   m1/m2 in units of 10 um, common centroid ABBAABBA
 #   m7/m8 in units of four fingers, and m5/m6 in single units, both ABBAABBA
-#   ml1/ml2 ABBA, and the pmos sources (msb, mia, mfb, mfp, mtb) as one array SIFPTTPFIS
+#   ml1/ml2 ABBA, and the pmos sources (msb, mia, mfb, mfp, mtb) as one array SIFPIFTTFIPFIS
 
 namespace eval conveyor {
     variable grid 0.005
@@ -161,7 +162,7 @@ proc conveyor::mos {name generator w l nf terms direction x y} {
         lassign [lindex $stripes $index] centre low high
         set net [expr {$index % 2 == 0 ? $source : $drain}]
         set end [expr {$direction > 0 ? $high - 0.16 : $low + 0.16}]
-        riser $net [expr {$ox + $centre}] [expr {$oy + $end}]
+        riser $net [expr {$ox + $centre}] [expr {$oy + $end}] stripe
     }
 
     # body tie on the ring band
@@ -236,6 +237,32 @@ proc conveyor::capacitor {name size terms x y {reach down}} {
     return [list $width $height]
 }
 
+# the via2 pad of a riser on its track: one cut, or two on whichever side no riser of
+# another net passes
+proc conveyor::pad {side net x ty double} {
+    variable risers
+    variable tracks
+    if {!$double} {
+        return [list [expr {$x - 0.2}] [expr {$x + 0.2}]]
+    }
+    set clear {right 1 left 1}
+    foreach riser [dict get $risers $side] {
+        lassign $riser other ox oy
+        if {$other eq $net} continue
+        set oty [dict get $tracks $side $other]
+        if {$ty < min($oy, $oty) - 0.2 || $ty > max($oy, $oty) + 0.2} continue
+        if {$ox > $x && $ox < $x + 0.84} { dict set clear right 0 }
+        if {$ox < $x && $ox > $x - 0.84} { dict set clear left 0 }
+    }
+    if {[dict get $clear right]} {
+        return [list [expr {$x - 0.2}] [expr {$x + 0.6}]]
+    }
+    if {[dict get $clear left]} {
+        return [list [expr {$x - 0.6}] [expr {$x + 0.2}]]
+    }
+    error "no room for a second via2 cut on $net at x = $x"
+}
+
 # one channel: the risers of one row and the drops onto it, then its tracks
 proc conveyor::channel {side order bottom ports left right} {
     variable risers
@@ -248,15 +275,24 @@ proc conveyor::channel {side order bottom ports left right} {
         dict set tracks $side $net $y
         set y [expr {$y + 0.8}]
     }
+    variable straps
     foreach riser [dict get $risers $side] {
         lassign $riser net x y1 start
         if {![dict exists $tracks $side $net]} { error "no track for net $net" }
         set ty [dict get $tracks $side $net]
+        set double [expr {[lsearch $straps $net] >= 0}]
         if {$start ne "metal2"} {
-            rect via1 [expr {$x - 0.16}] [expr {$y1 - 0.16}] [expr {$x + 0.16}] [expr {$y1 + 0.16}]
+            if {$double && $start eq "stripe"} {
+                # two cuts along the stripe, on the device side of the pad
+                set y2 [expr {$side eq "n" ? $y1 - 0.32 : $y1 + 0.32}]
+                rect via1 [expr {$x - 0.16}] [expr {min($y1, $y2) - 0.16}] [expr {$x + 0.16}] [expr {max($y1, $y2) + 0.16}]
+            } else {
+                rect via1 [expr {$x - 0.16}] [expr {$y1 - 0.16}] [expr {$x + 0.16}] [expr {$y1 + 0.16}]
+            }
         }
         rect metal2 [expr {$x - 0.1}] [expr {min($y1, $ty)}] [expr {$x + 0.1}] [expr {max($y1, $ty)}]
-        rect via2 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
+        lassign [pad $side $net $x $ty $double] x1 x2
+        rect via2 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
         dict lappend reach $net $x
         dict lappend pads $net $x
     }
@@ -264,8 +300,9 @@ proc conveyor::channel {side order bottom ports left right} {
         foreach drop $drops {
             lassign $drop net x y1
             set ty [dict get $tracks $side $net]
+            set half [expr {[lsearch $straps $net] >= 0 ? 0.4 : 0.2}]
             rect metal4 [expr {$x - 0.3}] $ty [expr {$x + 0.3}] $y1
-            rect via3 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
+            rect via3 [expr {$x - $half}] [expr {$ty - 0.2}] [expr {$x + $half}] [expr {$ty + 0.2}]
             dict lappend reach $net $x
         }
     }
@@ -274,8 +311,9 @@ proc conveyor::channel {side order bottom ports left right} {
     dict for {net xs} $pads {
         set ty [dict get $tracks $side $net]
         set xs [lsort -real $xs]
+        set close [expr {[lsearch $straps $net] >= 0 ? 1.4 : 0.8}]
         foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
-            if {$b - $a < 0.8} {
+            if {$b - $a < $close} {
                 rect metal2 $a [expr {$ty - 0.2}] $b [expr {$ty + 0.2}]
             }
         }
@@ -299,6 +337,7 @@ proc conveyor::channel {side order bottom ports left right} {
 # metal4 links between the two channels for nets that both rows use, left of the rows
 proc conveyor::links {reachn reachp x} {
     variable tracks
+    variable straps
     set shared {}
     dict for {net y} [dict get $tracks n] {
         if {[dict exists $tracks p $net]} { lappend shared $net }
@@ -307,12 +346,13 @@ proc conveyor::links {reachn reachp x} {
         set x [expr {$x - 1.0}]
         set yn [dict get $tracks n $net]
         set yp [dict get $tracks p $net]
+        set half [expr {[lsearch $straps $net] >= 0 ? 0.4 : 0.2}]
         foreach {y reach} [list $yn [dict get $reachn $net] $yp [dict get $reachp $net]] {
             lassign $reach x1 x2
             if {$x1 > $x - 0.3} {
                 rect metal3 [expr {$x - 0.3}] [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
             }
-            rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            rect via3 [expr {$x - $half}] [expr {$y - 0.2}] [expr {$x + $half}] [expr {$y + 0.2}]
         }
         rect metal4 [expr {$x - 0.25}] [expr {$yn - 0.2}] [expr {$x + 0.25}] [expr {$yp + 0.2}]
     }
@@ -364,6 +404,7 @@ proc conveyor::draw {} {
     variable drops {}
     variable dummies 0
     variable cell conveyor
+    variable straps {X Xsense Z}
     units microns
     load conveyor
     set nfet sky130_fd_pr__nfet_01v8
@@ -372,6 +413,12 @@ proc conveyor::draw {} {
     set plvt sky130_fd_pr__pfet_01v8_lvt
     set ground {VSS VSS VSS VSS}
     set supply {VDDA VDDA VDDA VDDA}
+
+    # capacitors in columns left of both rows, two to a column, so that no plate lies over a
+    # device
+    set column 34.4
+    set columns 6
+    set start [expr {$columns * $column}]
 
     # nmos row
     set nmos [concat \
@@ -382,9 +429,12 @@ proc conveyor::draw {} {
             [list mos mt2 $nfet 8 2 1 {sink2 tailbias VSS VSS}] \
             [list mos mtc2 $lvt 10 1 2 {tail tailbias sink2 VSS}] \
             [list mos mt3 $nfet 8 2 1 {sink3 tailbias VSS VSS}] \
-            [list mos mtc3 $lvt 10 1 2 {tail tailbias sink3 VSS}] \
+            [list mos mtc3 $lvt 10 1 2 {follow tailbias sink3 VSS}] \
             [list mos mtr $nfet 8 2 1 {replica tailbias VSS VSS}] \
             [list mos mtd $lvt 10 1 2 {tailbias tailbias replica VSS}] \
+            [list mos mt4 $nfet 8 2 1 {sink4 tailbias VSS VSS}] \
+            [list mos mtc4 $lvt 10 1 2 {follow tailbias sink4 VSS}] \
+            [list mos mf $lvt 10 3 4 {VDDA Y follow VSS}] \
             [list mos m3 $lvt 10 0.5 1 {mirror shield drain1 VSS}] \
             [list mos m4 $lvt 10 0.5 1 {amp shield drain2 VSS}] \
             [list mos msd $lvt 10 0.5 1 {shield shield shift VSS}] \
@@ -394,57 +444,63 @@ proc conveyor::draw {} {
         [group $lvt 5 1 ABBAABBA {A {m5 {X NCAS drain7 VSS}} B {m6 {ZS NCAS drain8 VSS}}} $ground] \
         [list {gap 1} \
             {res rsa 9.575 {shift rsmid VSS}} \
-            {res rsb 9.575 {rsmid tail VSS}} \
+            {res rsb 9.575 {rsmid follow VSS}} \
             {res rz 9.09 {amp lag VSS}} \
-            {res rc 11.6 {gate miller VSS}}]]
-    lassign [row $nmos 1 0 0 0.6] nright nheight
-
-    set capacitors {cz1 30 {lag mirror} over cz2 30 {lag mirror} over cz3 30 {lag mirror} over
-        cz4 30 {lag mirror} under cz5 30 {lag mirror} under cz6 30 {lag mirror} under cc 24 {miller X} over}
+            {res rc 5.8 {gate miller VSS}}]]
+    lassign [row $nmos 1 $start 0 0.6] nright nheight
 
     # two channels, the pmos row and the capacitors above them
     # X is the force track (m5 and mic) and Xsense the sense track (m2's gate); the core
     # joins them on RX's end pad only
-    set ordern {VSS NB NCAS tail sink1 sink2 sink3 replica tailbias drain1 drain2 Y X Xsense shield
-        shift rsmid mirror amp lag gate miller drain7 drain8 ZS}
-    set orderp {X ZS Z PCAS mirror amp gate lag miller shield tailbias source fold PPED PB PBC VDDA}
+    # quiet lines part X from Y and the shield line in the nmos channel and from ZS in the
+    # pmos channel, since their coupling to X closes a loop around M2 through CO; Z and PCAS
+    # stay at the heights that the core's Z pads are drawn against
+    set ordern {VSS NB NCAS tail sink1 sink2 replica tailbias follow drain1 drain2 Y sink3 X
+        Xsense sink4 shield shift rsmid mirror amp lag gate miller drain7 drain8 ZS VDDA}
+    set orderp {X mirror Z PCAS ZS amp gate lag miller shield tailbias drain1 source fold PPED PB PBC
+        VDDA}
     set bottomn [expr {$nheight + 1.0}]
     set bottomp [expr {$bottomn + 0.8 * [llength $ordern] + 1.6}]
     set pbottom [expr {$bottomp + 0.8 * [llength $orderp] + 1.6}]
 
     set pmos [concat \
-        [group $pfet 8 2 SIFPTTPFIS {S {msb {shield PB VDDA VDDA}} I {mia {source PB VDDA VDDA}}
+        [group $pfet 8 2 SIFPIFTTFIPFIS {S {msb {shield PB VDDA VDDA}} I {mia {source PB VDDA VDDA}}
             F {mfb {fold PB VDDA VDDA}} P {mfp {fold PPED VDDA VDDA}} T {mtb {tailbias PB VDDA VDDA}}} $supply] \
         [list {gap 1.4} \
-            [list mos mic $pfet 8 1 2 {X PBC source VDDA}] {gap 1.4} \
+            [list mos mic $pfet 8 1 4 {X PBC source VDDA}] {gap 1.4} \
             [list mos mfc1 $pfet 8 1 2 {ZS PBC fold VDDA}] {gap 1.4} \
-            [list mos mfc2 $pfet 8 1 2 {ZS PBC fold VDDA}] {gap 1.4}] \
+            [list mos mfc2 $pfet 8 1 2 {ZS PBC fold VDDA}] {gap 1.4} \
+            [list mos mfc3 $pfet 8 1 2 {ZS PBC fold VDDA}] {gap 1.4}] \
         [group $plvt 5 2 ABBA {A {ml1 {mirror mirror VDDA VDDA}} B {ml2 {amp mirror VDDA VDDA}}} $supply] \
         [list {gap 1.4} \
             [list mos m9 $plvt 5 2 2 {gate amp VDDA VDDA}] {gap 2.0} \
             [list mos m10 $plvt 4 1 1 {Z PCAS ZS ZS}]]]
-    lassign [row $pmos -1 0 $pbottom 0.3] pright pheight
+    lassign [row $pmos -1 $start $pbottom 0.3] pright pheight
 
-    # capacitors over the pmos row drop onto its channel, those over the nmos row rise to it
-    set over 0
-    set under 0
-    foreach {name size terms where} $capacitors {
-        if {$where eq "over"} {
-            lassign [capacitor $name $size $terms $over $pbottom down] width
-            set over [expr {$over + $width + 4.0}]
-        } else {
-            lassign [capacitor $name $size $terms $under [expr {$bottomn - 1.5 - $size - 0.4}] up] width
-            set under [expr {$under + $width + 4.0}]
+    # the outer capacitor CO has X on its top plate and drain1 below, CZ has VDDA below
+    set left {cz1 cz2 cz3 cz4 cz5 cz6 co1 co2 co3 co4 cc}
+    set index 0
+    foreach name $left {
+        set size [expr {$name eq "cc" ? 24 : 30}]
+        switch -glob $name {
+            cz* { set terms {lag VDDA} }
+            co* { set terms {X drain1} }
+            cc { set terms {miller X} }
         }
+        set x [expr {($index / 2) * $column}]
+        if {$index % 2 == 0} {
+            capacitor $name $size $terms $x $pbottom down
+        } else {
+            capacitor $name $size $terms $x [expr {$bottomn - 1.5 - $size - 0.4}] up
+        }
+        incr index
     }
-    set x [expr {max($over, $under)}]
-
     # tracks, and the links between the channels left of the rows
     set shared 0
     foreach net $ordern {
         if {[lsearch $orderp $net] >= 0} { incr shared }
     }
-    set right [expr {max($nright, $pright, $x) + 1.0}]
+    set right [expr {max($nright, $pright) + 1.0}]
     set left [expr {-1.5 - 1.0 * $shared}]
     variable tracks [dict create]
     lassign [channel n $ordern $bottomn {Y X Xsense ZS VSS NB NCAS} $left $right] - reachn

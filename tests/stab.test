@@ -248,7 +248,7 @@ test stab-modes-differ {the two modes of the known case are 5 degrees apart or m
 test stab-once {each figure is printed exactly once} -body {
     set figures [dict get [bench $schematic $case] figures]
     list [lsort [dict keys $figures]] [lsort -unique [lmap {name values} $figures {llength $values}]]
-} -result {{buf_pm_deg conv_inband_deg conv_loop_db conv_loop_range2_db conv_pm_deg conv_pm_range2_deg iref_pm_deg xy_peak_db} 1}
+} -result {{buf_pm_deg conv_gm_db conv_inband_deg conv_loop_db conv_loop_range2_db conv_pm_deg conv_pm_range2_deg iref_pm_deg xy_peak_db} 1}
 
 test stab-broken-not-closed {the buffer is read by its broken loop, not by H / (1 - H)} -body {
     set params [dict merge $case {bufp_p2 15meg bufn_p2 15meg buf_signal_pole 2meg}]
@@ -427,6 +427,25 @@ test margin-past {a phase that passes -180 degrees and returns above unity gain 
 test margin-past-crossing {a phase past -180 degrees at the crossing is an encirclement} -body {
     stab::margin [sampled {shaped {apply {decade {expr {-80 - 110 * min($decade / 5.0, 1)}}}}}]
 } -returnCodes error -result {the loop encircles -1 (-1 net turns of its phase past -180 deg above unity gain)}
+
+# three equal poles at 1 kHz and a gain of 4: the phase reaches -180 degrees at
+# tan(60) kHz, where the gain is 4 / 8, a margin of 6.02 dB
+proc three_pole {frequency} {
+    set value {4 0}
+    foreach pole {1 2 3} {
+        set value [stab::div $value [list 1 [expr {$frequency / 1e3}]]]
+    }
+    return $value
+}
+
+test margin-gain {three equal poles give 6.02 dB of gain margin and 27.1 degrees of phase margin} -body {
+    set result [stab::margin [sampled three_pole]]
+    list [near [dict get $result gain_margin] 6.02 0.05] [near [dict get $result margin] 27.1 0.2]
+} -result {1 1}
+
+test margin-gain-bound {with no phase crossover the attenuation at the sweep's end bounds the gain margin} -body {
+    format %.1f [dict get [stab::margin [sampled {complex_gain 1000 1e4 1e7}]] gain_margin]
+} -result 40.0
 
 # a loop gain that crosses unity three times, given by points of magnitude and phase
 proc crossings {points} {

@@ -27,7 +27,7 @@ class Core:
 
     def __init__(self):
         self.patterns = dict(PATTERNS)
-        self.sources = "SIFPTTPFIS"
+        self.sources = "SIFPIFTTFIPFIS"
         self.moved = {"conveyorp": {}, "conveyorn": {}}
         self.dropped = set()
         self.added = set()
@@ -172,11 +172,11 @@ class Matching(unittest.TestCase):
 
     def test_sources_offset(self):
         core = Core()
-        core.sources = "SSIFPTTPFI"
+        core.sources = "SSIFPIFTTFIPFI"
         output, figures = self.measure(core)
-        # msb at slots 0 and 1 against 5.5 for every other source
-        self.assertAlmostEqual(figures["centroid_um"], 5 * PITCH, places=3)
-        self.assertIn("p pmos sources: centroid offset 26.000 um", output)
+        # msb at slots 0 and 1 against 7.5 for every other source
+        self.assertAlmostEqual(figures["centroid_um"], 7 * PITCH, places=3)
+        self.assertIn("p pmos sources: centroid offset 36.400 um", output)
 
     def test_swapped_pair_in_one_conveyor(self):
         core = Core()
