@@ -10,11 +10,6 @@ namespace eval stab {
     variable inputs {zero 0 positive 0.010 negative -0.010}
     variable range2_inputs {zero 0 positive 0.004 negative -0.004}
 
-    # RX scaled from 6 units to 2.5 for the second gain range, unit by unit, so that every
-    # node of RX and its parasitics stay in place: each unit becomes twelve parallel
-    # strings of five units
-    variable standin_strings 12
-    variable standin_length 5
 
     # loop name, then each probe as instance path, tag and injection sign
     variable schematic_loops {
@@ -213,38 +208,38 @@ proc stab::rx_chain {lines subckts} {
     return $chain
 }
 
-# copy of the netlist lines with RX scaled to 2.5 units
+# copy of the netlist lines with RX at 2.5 units: two parallel strings of five, the first
+# through RX's own nodes, each with its middle unit split into two halves of two parallel
+# units, so that every node of RX stays in place and its midpoint stays the midpoint
 proc stab::scale_rx {lines} {
-    variable standin_strings
-    variable standin_length
     set chain [rx_chain $lines [subckts $lines]]
     if {[llength $chain] != 6} {
         error "RX holds [llength $chain] units where 6 were expected"
     }
-    set replaced [dict create]
-    set count 0
+    set nodes xp
     foreach index $chain {
-        set original [regexp -all -inline {\S+} [lindex $lines $index]]
-        lassign [lrange $original 1 3] first second body
-        set tail [lrange $original 4 end]
-        set units {}
-        for {set string 0} {$string < $standin_strings} {incr string} {
-            set from $first
-            for {set unit 1} {$unit <= $standin_length} {incr unit} {
-                set to [expr {$unit == $standin_length ? $second : "stab_rx_${count}_${string}_$unit"}]
-                lappend units "xstab_rx_${count}_${string}_$unit $from $to $body [join $tail]"
-                set from $to
+        set ends [resistor [lindex $lines $index]]
+        lappend nodes [expr {[lindex $ends 0] eq [lindex $nodes end] ? [lindex $ends 1] : [lindex $ends 0]}]
+    }
+    lassign [regexp -all -inline {\S+} [lindex $lines [lindex $chain 0]]] - - - body
+    set tail [lrange [regexp -all -inline {\S+} [lindex $lines [lindex $chain 0]]] 4 end]
+    set strings [list $nodes [list xp stab_rx_1 stab_rx_2 [lindex $nodes 3] stab_rx_4 stab_rx_5 xn]]
+    set units {}
+    set count 0
+    foreach string $strings {
+        foreach {from to copies} {0 1 1 1 2 1 2 3 2 3 4 2 4 5 1 5 6 1} {
+            for {set copy 0} {$copy < $copies} {incr copy} {
+                lappend units "xstab_rx[incr count] [lindex $string $from] [lindex $string $to] $body [join $tail]"
             }
         }
-        dict set replaced $index $units
-        incr count
     }
     set scaled {}
     set index 0
     foreach line $lines {
-        if {[dict exists $replaced $index]} {
-            lappend scaled {*}[dict get $replaced $index]
-        } else {
+        if {$index == [lindex $chain 0]} {
+            lappend scaled {*}$units
+        }
+        if {$index ni $chain} {
             lappend scaled $line
         }
         incr index

@@ -487,16 +487,14 @@ test rx-count {scaling RX needs its six units} -body {
     stab::scale_rx [stab::lines $chain]
 } -returnCodes error -result {RX holds 3 units where 6 were expected}
 
-test rx-scaled {each unit becomes twelve strings of five between the same nets} -body {
+test rx-scaled {RX becomes two parallel strings of five units through its own nodes} -body {
     set units [lmap {first second} {a xp a b b d d e e f f xn} {
         string cat "X[incr unit] $first $second VSS sky130_fd_pr__res_high_po_1p41 l=1.69"
     }]
     set text ".subckt core xp xn\n[join $units \n]\n.ends"
-    set scaled [stab::scale_rx [stab::lines $text]]
-    set first [lsearch -all -inline -regexp $scaled {^xstab_rx_0_}]
-    list [llength [lsearch -all -regexp $scaled {^xstab_rx_}]] [llength [lsearch -all -regexp $scaled {^X[0-9] }]] \
-        [lindex $first 0] [lindex $first 4]
-} -result {360 0 {xstab_rx_0_0_1 a stab_rx_0_0_1 VSS sky130_fd_pr__res_high_po_1p41 l=1.69} {xstab_rx_0_0_5 stab_rx_0_0_4 xp VSS sky130_fd_pr__res_high_po_1p41 l=1.69}}
+    set scaled [lsearch -all -inline -regexp [stab::scale_rx [stab::lines $text]] {^xstab_rx}]
+    list [llength $scaled] [lmap line $scaled {lrange $line 1 2}]
+} -result {16 {{xp a} {a b} {b d} {b d} {d e} {d e} {e f} {f xn} {xp stab_rx_1} {stab_rx_1 stab_rx_2} {stab_rx_2 d} {stab_rx_2 d} {d stab_rx_4} {d stab_rx_4} {stab_rx_4 stab_rx_5} {stab_rx_5 xn}}}
 
 test lines-continued {continuation lines are joined before the search} -body {
     stab::lines "XM2 d\n+ X s b\n+ sky130_fd_pr__nfet_01v8 w=1\n* note"
