@@ -41,11 +41,17 @@ proc stab::lines {text} {
     return $lines
 }
 
-# words of a subcircuit instance line in lower case up to its model, and the model's index
-proc stab::instance {line} {
+# words of a netlist line in lower case, without a trailing comment or spaces around =
+proc stab::words {line} {
     regsub {\s\$.*$} $line "" line
     regsub -all {\s*=\s*} $line "=" line
-    set words [regexp -all -inline {\S+} [string tolower $line]]
+    regexp -all -inline {\S+} [string tolower $line]
+}
+
+# words of a subcircuit instance line and the index of its model, the last word before
+# the parameters
+proc stab::instance {line} {
+    set words [words $line]
     if {[string index [lindex $words 0] 0] ne "x"} {
         return {}
     }
@@ -63,9 +69,7 @@ proc stab::instance {line} {
 # A kit MOS is a subcircuit instance (X name d g s b model params), so the model is
 # the last word before the parameters, and only four-terminal fets count.
 proc stab::device {line} {
-    regsub {\s\$.*$} $line "" line
-    regsub -all {\s*=\s*} $line "=" line
-    set words [regexp -all -inline {\S+} [string tolower $line]]
+    set words [words $line]
     switch -- [string index [lindex $words 0] 0] {
         x {
             lassign [instance $line] words model_index
