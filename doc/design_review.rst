@@ -143,3 +143,80 @@ The landed first cut was reviewed against the specification with its loops broke
      - moderate
      - A contributor table at tt in the noise document, with RX shown making its thermal noise. No size was changed for noise alone.
      - noise document, stretch row noise
+
+Review of the drawn core
+------------------------
+
+The landed front end was reviewed again with its core drawn: netlists, layout scripts, model and datasheet were read, the built GDS was measured, and independent benches were run on the extracted core. Unless a row says otherwise, the figures below come from ``signoff run signoff/haucia.toml`` at commit 914934c and ``signoff run signoff/core.toml`` at commit 3a8df56, both SIGNOFF PASS, on the extracted core. Figures marked as design runs come from single benches run during the repair, and not from sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Common-mode X loop at tt: the phase lies within 2.5 to 4.5 degrees of -180 from 10 kHz to 100 kHz with 61 to 101 dB of loop gain, while the stab bench read 64 degrees at the crossing and folded a phase past -180 by one turn.
+     - serious
+     - The stab bench follows the phase over the whole band, prints the least margin wherever the loop gain is above unity (conv_inband_deg) and the gain margin, and fails on a net encirclement of -1. The X loop has an outer Miller capacitor CO (7.2 pF) from X to drain1, which an input follower of Y holds, so the amplifier stays resistive and each mode has one integrator below its crossing. CZ (10.8 pF) returns to VDDA, rc is 6.7 kohm and Ia is doubled.
+     - stab bench and its tests (margin-inband, margin-past, margin-rising, margin-gain, stab-inband), project row conv_inband: 65.3, 63.9 and 66.8 degrees at tt, slow and fast (2.5 degrees at tt before). Project stretch row conv_gm: 2.7 dB at fast, missed and pending (a bump of the common-mode loop near 17 MHz); a smaller rz raises it to 5.2 dB (7.5 kohm) or 6.6 dB (6 kohm) with 1.05 or 1.45 dB of peaking (design runs). The wake overshoot at mid codes and +10 mV rose to 31.7, 51.6 and 28.2% at tt, slow and fast (design runs, extracted core), because CZ on VDDA holds the amplifier output at VDDA as the header closes; splitting CZ between VDDA and VSS cut it but failed the re-enables (1.5 to 2.3 mV at slow). The settle row holds (0.150 mV worst).
+   * - D2
+     - Differential X loop: crossing at 1.85 MHz with a dip to -155 degrees below it, 2.8 dB of closed-loop X/Y peaking, 48.0 degrees at full scale at slow, and a stab bench that ran at zero input only because the fixture's defaults overrode signoff's header.
+     - serious
+     - The stimulus defaults moved to benches/defaults.spice, ahead of the header in the command benches. The stab bench runs every conveyor and buffer loop at 0, +10 and -10 mV and prints the differential X/Y peaking. The differential crossing is now 3.2 MHz at fast with no dip below it. The loop was designed for both RX loads, with RX replaced in a copy by two strings of five units (2.5 units) for the second gain range.
+     - bench tests command-at-input, command-at-order and wake-at-input; rows conveyor_pm (72.6 degrees worst, slow), xy_peaking (0.80 dB worst, slow), conv_loop (78.0 dB worst, fast), conv_loop_range2 (70.4 dB worst, fast), conv_pm_range2 (63.9 degrees worst, slow); bandwidth 3.09 MHz at slow and 105 C
+   * - D3
+     - RX terminals: M2's gate sensed X 150 um from where the current enters RX, with 28.7 ohm of metal per side inside RX's terminals that capacitance-only extraction cannot show.
+     - serious
+     - M2's gate has its own line, landed on RX's end pad, and the force current reaches that pad on a wide strap with four via1 cuts. The Z ports are taken at each ladder's Z pad in the same way. The ladders and RX have equal interconnect per unit. ``make layout-rc`` extracts the core with resistance once.
+     - doc/layout.rst. The gain with wire resistance against the capacitance-only netlist was -0.64% before, then +0.49%, +0.41% and +0.126% over three recorded layouts (the last in ``make layout-rc`` at commit 33483bb), against an aim of 0.05%, so the aim is missed. Counting every resistor head, which Magic's resistance extraction does not always do, the wiring gives +0.004% (design run).
+   * - D4
+     - Matching checked by nothing: M1 and M2 placed AAAABBBB pass LVS and every row.
+     - serious
+     - benches/matching.py reads the built GDS with the klayout module and prints the worst centroid offset of every matched group, the worst mirror error between the conveyors and the ladders, and the MIM coverage of each group's units. The planted fault tests/faults/core_pair_pattern.patch places M1 and M2 AAAABBBB.
+     - tests/test_matching.py (18 tests), project rows matching_centroid and matching_mirror of signoff/core.toml (0 um each), fault caught by matching_centroid (20.8 um)
+   * - D5
+     - No wire load on the internal nets of bias, trim_dac and buffer.
+     - serious
+     - Every internal net of the three blocks carries metal1 at 0.085 fF/um over a route length stated beside it (3 um inside a unit to 470 um along the DAC's unit line).
+     - stab, start and wake run again at slow with the loads and the earlier compensation (design runs): conveyor_pm 48.0 degrees, buffer_pm 74.3, iref_pm 65.0, startup 0.99996, settle 0.233 mV; and every row of the sign-off run
+   * - D6
+     - The model row compared gain 16 offset 32 and gain 31 offset 63 only, so a model with two code bits exchanged passed, and its wake came from the DAC's run alone.
+     - serious
+     - The model bench compares OUTP and OUTN single-ended at gain and offset 16/32, 5/50, 10/17 and 19/10 at zero and full scale and 31/63 at full scale, in which every bit is both set and clear and any two bits of a code differ. The wake is fitted from a block run of the core, bias and buffers driven by the DAC's own recorded wake.
+     - row model (-0.088% worst, slow); a model with G0 and G1 and O0 and O1 exchanged fails it at tt (-1.49%, design run) and fails the testbench; the planted fault dac_outputs_swapped is caught. Time to 50% of the block wake and of the model: 490 and 493 ns at tt (design run)
+   * - D7
+     - MIM gaps fell on single units of matched groups.
+     - moderate
+     - The capacitors of the X loop stand in six columns at the outer end of each conveyor, over no device.
+     - matching bench: every matched group 0% under a plate
+   * - D8
+     - Single via cuts in RX, the ladders and the straps.
+     - moderate
+     - At least two cuts on every via of RX, the ladders and the X and Z straps, in the array and in the conveyor cell. The gate contacts of M2's four units stay single cuts on the generated gate bar.
+     - layout scripts; a cut count on the built GDS (design run)
+   * - D9
+     - A 50 mV common-mode step with a 10 ns edge, 10 us after enable at slow, put 47.1 mV on OUTP - OUTN.
+     - moderate
+     - X must follow the step, and the charge of X's capacitance and the loop's transient pass through M7, which M8 copies into Z. At full scale the two conveyors run M7 at Ia minus and plus the signal current, so their responses differ, and doubling Ia brings the two currents closer (17.5 against 22.5 uA in place of 7.5 against 12.5 uA). Four designs were run: Ia doubled alone (9.3 mV on the schematic, but 6 degrees in band), CO with the follower and 14.4 pF of CZ (9.2 to 9.7 mV on the schematic, 16.6 to 18.5 mV extracted, settle failed at slow), the final design (11.4 mV on the schematic, 14.8 mV extracted), and Ia tripled (8.2 mV on the schematic, rejected for idd_on near 390 uA).
+     - datasheet deck datasheet/cm_step.sp. The aim of 10 mV is missed on the extracted core: 7.3, 14.8 and 14.5 mV at tt, slow and fast at +10 mV input, and 0.2 mV at slow at zero input (design runs). CMRR at 10 kHz, 100 kHz and 1 MHz is in the datasheet.
+   * - D10
+     - The datasheet gave one tt value as minimum, typical and maximum, a constant Source column, and none of what an integrator needs.
+     - moderate
+     - Minimum and maximum only where a run measured several values, the source read from the run's core netlist, and datasheet decks for supply current and energy per conversion, CMRR and PSRR against frequency, input capacitance and leakage, output swing and load, VREF range and load, pin thresholds, minimum off time, noise per conversion (an estimate from ``.noise``), the core's area and the kit's absolute maximum ratings.
+     - datasheet/test_tables.py (27 tests), doc/datasheet.rst
+   * - D11
+     - The model checked no input range, clamped only at 0 V and VDD, and ran 21 s of Icarus per 1 ms.
+     - moderate
+     - Warnings for input common mode, VREF and supply outside their ranges, clamps at the swing of a block run, and updates only on input events and output changes of more than 1 mV.
+     - model testbench on a file of round numbers with outputs worked out by hand; 1 ms with a conversion every 10 us takes 0.34 s of Icarus (design run)
+   * - D12
+     - A bridge with its own +8 mV offset, readings labelled by the input at the pins: the trim procedure refused the part.
+     - moderate
+     - Each reading carries the stimulus applied (zero or full scale of either sign) beside the input at the pins, and the whole offset at zero stimulus is trimmed. The README and the datasheet say that this correction follows VREF.
+     - trim tests bridge-positive, bridge-negative, bridge-smaller-fullscale, two-pass-bridge-positive and two-pass-bridge-negative
+
+The lesser points are repaired as well. The wake bench runs a conversion at gain 31 and offset 32, which takes Z to its highest level, besides gain 31 and offset 63. The trim, stab and model benches fail where the signed-off netlist defines no core. The THD bench finds its window from the time vector. The block comments of the schematic blocks are lower-case labels, and the claim beside M1 and M2 reads 0.20 V at tt and 0.14 V at slow, as run. The three command benches share one ngspice runner that keeps stderr apart.

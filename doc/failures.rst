@@ -161,3 +161,93 @@ Readings split by ngspice notes
 
 Values printed with six digits
    Values echoed with ``$&`` carry six significant digits. On the X nodes near 0.95 V that leaves 1 uV of resolution against a 10 mV difference, too coarse for the conveyor's voltage transfer. The bench prints the vectors with ``print``, which gives the ten digits set in the run's .spiceinit.
+
+Drawn-core review repairs
+-------------------------
+
+Stimulus defaults after the header
+   The command benches included signoff's header first and the fixture's ``.param`` defaults after it, so a value set for vin, gcode or ocode by an ``at`` never reached their decks. The defaults now sit in benches/defaults.spice, which the command benches include ahead of the header, and plain decks get the header's parameters again at their end from signoff.
+
+Folded common-mode phase
+   The stab bench folded a phase above -180 degrees at the crossing back by one turn and read the phase only at the crossing, so a common-mode loop within 3 degrees of -180 over two decades read 64 degrees. The bench now follows the phase over the whole band, counts each pass of an odd multiple of 180 degrees above unity gain, fails on a net encirclement of -1, and prints the least margin in band.
+
+No sum in ngspice's control language
+   The THD window was first written as sums over a time mask, and ngspice has no ``sum`` function. The bench takes the ratio of two means over the same mask.
+
+Trim readings told apart by size
+   The trim procedure took the reading with the smaller input at the pins as the zero reading. With a bridge offset of +8 mV the negative full-scale reading shows -2 mV at the pins, and the part was refused. Each reading now carries the stimulus applied (zero, positive or negative full scale).
+
+Fault patches out of context
+   Lower-case comments in bias.spice and the new straps in core.tcl moved the context of the start-up and strap faults, so neither patch applied. Both were made again against the current files with the same one-line change.
+
+Kelvin straps against the metal3 tracks
+   A 2 by 2 array of via2 cuts at the strap turns came within 0.16 um of the neighbouring metal3 track. The turns use two cuts in a row.
+
+Matching bench voided
+   signoff voids a command bench without a cell, and one that never reads ``$SIGNOFF_NETLIST``. The matching bench names the core and checks that the extracted netlist holds as many unit resistors as the array in the GDS, so that the layout measured is the one simulated.
+
+Gain deck after reset
+   A vector of the first ``op`` plot cannot be read after ``reset``. The gain deck of ``make layout-rc`` carries it in a variable.
+
+Switch bank's VDDA rail cut short
+   Shortening the switch bank's VDDA rail to make room for the drop of node line 0 left the pullup source of slice 0 unconnected. LVS found two pfet terminals missing from VDDA, and the rail now starts 2 um above node line 0.
+
+Head contacts in the resistance extraction
+   Magic's resistance extraction leaves out the contact of some resistor heads, depending on where its walk of each net starts (two equal linked pairs in one cell read 21.4 and 11.6 ohm). This made the sense-to-pad resistance read 0.77 ohm at X against 10.5 ohm at Z and adds about +0.12% to the gain difference of ``make layout-rc``. The network analysis puts a port on every head, and the layout is judged by it. No layout change controls it.
+
+Switch contacts lumped
+   Feeding each switch stripe along its length saved about 1.5 ohm per segment, because the extraction lumps the source and drain contacts of a stripe. The rest of the switch path is those contacts.
+
+Model stalled at one instant
+   A wake corner closer than the 1 ps time precision gave a delay of zero, which never advanced time, and the run grew until it was stopped. Corners closer than 0.01 ns are passed over.
+
+Slow event-driven model
+   The first event-driven model took about 130 us of Icarus per update, because every read of a real variable goes through VPI and automatic variables, ``$exp`` and ``$realtime`` cost far more. The model uses static tasks, precomputed constants, a wake shape tabulated on a 2 ns grid by a rotation recurrence, one read of ``$realtime`` per update and a 5 ns least step.
+
+Threshold deck by dc sweep
+   dc sweeps of EN and of the code pins needed gmin stepping at every point and did not finish in 20 minutes. The threshold deck ramps each pin in a transient.
+
+Values lost between plots
+   Values computed in one op, ac or tran plot are gone in the next. The datasheet decks carry them in ``set`` variables.
+
+Measure at the end of a transient
+   A ``meas`` at the exact end time of a transient was out of its interval. It measures 10 ns before the end.
+
+Figures counted twice
+   Where a ``meas`` had the name of the echoed figure, signoff counted two values. The measures have names of their own.
+
+Supply parameter in the control section
+   ``{vdd}`` is not expanded inside ``.control``, so the conversion deck reads v(vdd_pin).
+
+Outer Miller capacitor into the mirror node
+   With CO from X to the mirror node and CZ on the mirror node too, the CZ pole sat inside the loop that CO closes, and the common-mode loop phase rose by a full turn. CZ returns to VDDA and CO to drain1.
+
+Outer Miller capacitor with nothing to bootstrap it
+   CO from X straight to the mirror node turned a 50 mV common-mode step into 250 mV differential. It returns to drain1, which follows Y.
+
+drain1 following the tail
+   The shift branch on the tail opened a path from M2's gate through the tail, the shield line and drain1 back through CO to X, which left 2.4 dB of gain margin and rang at 30 MHz. The cascode gates and the shift branch hang off an input follower of Y.
+
+Quarter-current follower
+   A follower at a quarter of the unit current lagged the wired shield line on the extracted core and made the common-mode step worse. The follower carries a full unit.
+
+X coupled to INP and the shield line
+   On the extracted core the wiring coupled X to INP and to the shield line, and the common-mode loop gained crossings at 17 to 20 MHz at fast (36 degrees). Quiet tracks now lie between X and those lines.
+
+CZ split between VDDA and VSS
+   Splitting CZ cut the overshoot of the first enable but left 1.5 to 2.3 mV at 3 us after the re-enables at slow on the extracted core. All of CZ returns to VDDA.
+
+CZ of 14.4 pF
+   The amplifier slewed CZ for 1.2 us at enable, and the settle row failed at slow on the extracted core (1.2 to 1.9 mV). CZ is 10.8 pF.
+
+Z and PCAS tracks moved
+   Moving the Z and PCAS tracks one place up shorted ZP, ZN and PCAS through the core's Z pads. Both keep their heights.
+
+Second via2 cut on Z
+   The second via2 cut on Z touched the body riser of M10 (ZS). It is placed on whichever side is clear.
+
+Step deck with a 5 ns step
+   The common-mode step deck showed a false 437 mV event with a 5 ns largest step. It runs with 2 ns.
+
+RX stand-in with sixty times its capacitance
+   The first stand-in for the second gain range replaced each unit of RX by twelve parallel strings of five units. Its body capacitance, sixty times that of RX, lifted the common-mode loop's bump near 17 MHz above unity gain at fast, and the loop crossed there with 39.4 degrees. The stand-in is two parallel strings of five units through RX's own nodes, 16 unit devices in all, which gives 67.5 degrees at fast.

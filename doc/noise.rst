@@ -1,7 +1,7 @@
 Noise
 =====
 
-The input-referred noise of the enabled front end is taken from ``.noise`` over 10 Hz to 10 kHz, with the bridge arms kept silent because the bridge is the sensor. It is 10.29 uVrms at tt on the extracted core in the whole run of ``.ci/run`` on commit 6ff8f4c (9.14 at slow, 11.83 at fast), against the stretch row's 3 uVrms. The row is printed and gates nothing.
+The input-referred noise of the enabled front end is taken from ``.noise`` over 10 Hz to 10 kHz, with the bridge arms kept silent because the bridge is the sensor. It is 10.29 uVrms at tt on the extracted core in the whole run of ``.ci/run`` on commit 6ff8f4c (9.14 at slow, 11.83 at fast), against the stretch row's 3 uVrms. The row is printed and gates nothing. With the X loop recompensated (the outer Miller capacitor, the input follower and the doubled Ia) the sign-off run at commit 914934c gives 15.3 uVrms at tt, 13.4 at slow and 17.7 at fast on the extracted core. The contributor table below was made before that change and has not been made again, so it does not show what the follower and the doubled Ia sources add.
 
 Contributors
 ------------
