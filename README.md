@@ -158,4 +158,4 @@ The bench writes haucia.params into its run folder, runs the model in Icarus and
 
 The model's testbench, model/haucia_tb.sv (`make model-test`), runs on tests/cases/model_round.params, a file of round numbers, and checks outputs worked out by hand at one-hot and mixed codes, so an exchange of two code bits fails it.
 
-The model leaves out the 3 dB peaking of the conveyors near 1.3 MHz, the wake at codes and inputs other than those of the fit (one shape is scaled to all), the common mode's own settling after the lift, the response to a common-mode step, noise, distortion, mismatch (one RZ, one buffer offset and one pole set serve both sides), drift within a corner, and the supply and input currents. A re-enable after a short off time starts from 0 V whatever the outputs held.
+The model leaves out the conveyors' X/Y peaking of up to 0.8 dB, the wake at codes and inputs other than those of the fit (one shape is scaled to all), the common mode's own settling after the lift, the response to a common-mode step, noise, distortion, mismatch (one RZ, one buffer offset and one pole set serve both sides), drift within a corner, and the supply and input currents. A re-enable after a short off time starts from 0 V whatever the outputs held.
