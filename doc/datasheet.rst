@@ -259,7 +259,7 @@ Typical curves
 
 .. include:: datasheet/response.rst
 
-At tt the response peaks by 0.58 to 0.76 dB near 1.1 to 1.4 MHz and falls by 3 dB at 4.0 to 5.0 MHz, from gain code 31 to gain code 0 (the response deck at commit 6f75433, extracted core). The bandwidth row holds the -3 dB point at the slow corner.
+At tt the response peaks by 0.58 to 0.76 dB near 1.1 to 1.4 MHz and falls by 3 dB at 4.0 to 5.0 MHz, from gain code 31 to gain code 0 (the response deck at commit 914934c, extracted core). The bandwidth row holds the -3 dB point at the slow corner.
 
 .. include:: datasheet/noise.rst
 
