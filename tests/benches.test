@@ -123,7 +123,7 @@ test thd-window {distortion that ends before the window is not read} -body {
     expr {[figure $result thd_db] < -80}
 } -result 1
 
-set wake_case {tau_mid 0.5u tau_swing 0.4u tau_top 0.4u idd_on 266u idd_off 300n}
+set wake_case {tau_mid 0.5u tau_swing 0.4u tau_top 0.4u tau_negative 0.4u idd_on 266u idd_off 300n}
 
 test wake-mid-worse {settling of 0.5 us at mid codes leaves 1.0 mV at 3 us} -body {
     set result [figures wake standin_wake $wake_case]
@@ -142,6 +142,22 @@ test wake-swing-worse {the same error from the run at gain code 31 and offset co
 test wake-at-input {an input that the header sets reaches the deck over the deck's own full scale} -body {
     near [figure [figures wake standin_wake [dict replace $wake_case vin 0.005]] out_v] 0.200 0.0005
 } -result 1
+
+test wake-cold-known {settling of 0.5 us at positive full scale leaves 1.0 mV at 3 us} -body {
+    near [figure [figures wake_cold standin_wake $wake_case] settle_mv] 1.0 0.03
+} -result 1
+
+test wake-cold-negative-worse {the same error from the run at negative full scale} -body {
+    near [figure [figures wake_cold standin_wake [dict replace $wake_case tau_mid 0.4u tau_negative 0.5u]] settle_mv] 1.0 0.03
+} -result 1
+
+test wake-cold-twice {a time constant twice as long leaves far more than twice the error} -body {
+    expr {[figure [figures wake_cold standin_wake [dict replace $wake_case tau_mid 1u]] settle_mv] > 10}
+} -result 1
+
+test wake-cold-no-output {a front end that never wakes at positive full scale gives no figure} -body {
+    figure [figures wake_cold standin_wake [dict replace $wake_case tau_mid 1e30] "" 1] settle_mv
+} -result missing
 
 test sleep-known {300 nA disabled reads as 300 nA} -body {
     near [figure [figures sleep standin_wake $wake_case] idd_off_na] 300 2
@@ -251,7 +267,7 @@ proc command_input {header_lines order} {
     }
     set deck [list "command bench includes" {*}$includes \
         ".include [file join $::root benches fixture.spice]" \
-        ".param tau_mid=1u tau_swing=1u tau_top=1u idd_on=1u idd_off=1n" \
+        ".param tau_mid=1u tau_swing=1u tau_top=1u tau_negative=1u idd_on=1u idd_off=1n" \
         "vdd_src vdd_pin 0 1.8" "ven en_pin 0 1.8" "vexc_src exc 0 1.9" \
         ".control" "op" "let input = v(inp) - v(inn)" {echo "input = $&input"} ".endc" ".end"]
     write_file [file join $work run.sp] [join $deck \n]
