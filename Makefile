@@ -4,8 +4,10 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := signoff/haucia.toml signoff/core.toml
 CROSSINGS := slow_high_supply fast_low_supply slow_low_passives fast_high_passives
 CROSSING_BENCHES := start stab trimrange wake
+WAKE_CROSSINGS = $(shell sed -n 's/^name = "\(.*_vexc[0-9]*\)"$$/\1/p' crossings/wake.toml | paste -sd, -)
+WAKE_JOBS ?= 8
 
-.PHONY: sim test unit layout layout-rc signoff crossings plots model-params tools clean
+.PHONY: sim test unit layout layout-rc signoff crossings wake-crossings plots model-params tools clean
 
 # whole front end waking at full-scale input, typical corner
 sim: tools layout
@@ -61,6 +63,16 @@ crossings: tools layout
 			grep -E '^(row|$$bench )|^exit' build/crossings/$$bench.$$corner.log; \
 		done; \
 	done
+
+# the first wake at every crossing of the supply and temperature ranges with each process and
+# both excitations, at both signs and both ends of the trim ranges, outside CI
+wake-crossings: tools layout
+	@tclsh crossings/corners.tcl | cmp -s - crossings/wake.toml \
+		|| { echo "crossings/wake.toml differs from what crossings/corners.tcl writes" >&2; exit 1; }
+	mkdir -p build/crossings
+	$(SIGNOFF) sim -j $(WAKE_JOBS) crossings/wake.toml wake_ends --corner $(WAKE_CROSSINGS) \
+		>build/crossings/wake_ends.log 2>&1 || { tail -n 20 build/crossings/wake_ends.log >&2; exit 1; }
+	@grep -E '^wake_ends ' build/crossings/wake_ends.log
 
 # committed pictures, made from the built layout
 plots: layout

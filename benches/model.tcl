@@ -107,7 +107,7 @@ proc model::dac_deck {root} {
             {*}[report dac {code ip in pped vdda}]
     }
     lappend lines {*}[alter_code o 6 32] \
-        "tran 2n [expr {$enable + $wake_length}] 0 10n" \
+        "tran 1n [expr {$enable + $wake_length}] 0 2n" \
         "let ip = -i(vzsp)" "let in = -i(vzsn)" "let ped = v(pped) - v(vdda)" \
         {*}[write_data dac_wake.dat {ip in ped}] \
         ".endc" ".end"
@@ -244,7 +244,7 @@ proc model::wake_deck {root dac_wake} {
         "isinkn zsn 0" {*}[pwl $times [dict get $dac_wake in]] \
         ".control" \
         "save v(outp) v(outn) v(inp) v(inn)" \
-        "tran 2n [expr {$enable + $wake_length}] 0 10n" \
+        "tran 1n [expr {$enable + $wake_length}] 0 2n" \
         "let outp = v(outp)" "let outn = v(outn)" \
         "meas tran vinp find v(inp) at=[expr {$enable + $wake_length - 10e-9}]" \
         "meas tran vinn find v(inn) at=[expr {$enable + $wake_length - 10e-9}]" \
@@ -272,7 +272,7 @@ proc model::chip_deck {root} {
         lassign $run gain offset input
         lappend lines "alterparam gcode=$gain" "alterparam ocode=$offset" "alterparam vin=$input" "reset" \
             "save v(outp) v(outn) v(inp) v(inn)" \
-            "tran 5n [expr {$sample + 0.05e-6}] 0 20n" \
+            "tran 1n [expr {$sample + 0.05e-6}] 0 4n" \
             "meas tran outp find v(outp) at=$sample" \
             "meas tran outn find v(outn) at=$sample" \
             "meas tran vinp find v(inp) at=$sample" \

@@ -6,29 +6,28 @@ haucia wake at full-scale input
 .include benches/fixture.spice
 .param vin=0.010
 
-* conversions of 10 us: first enable, then re-enables after 2 us and 20 us off
+* a first conversion of 6 us, then re-enables after 2 us and 20 us off, each read against the
+* first one's end
 vdd_src vdd_pin 0 {vdd}
-ven en_pin 0 pwl(0 0 1u 0 1.01u {vdd} 11u {vdd} 11.01u 0 13u 0 13.01u {vdd}
-+ 23u {vdd} 23.01u 0 43u 0 43.01u {vdd} 53u {vdd})
-vexc_src exc_drv 0 pwl(0 0 1u 0 1.01u {vexc} 11u {vexc} 11.01u 0 13u 0 13.01u {vexc}
-+ 23u {vexc} 23.01u 0 43u 0 43.01u {vexc} 53u {vexc})
+ven en_pin 0 pwl(0 0 1u 0 1.01u {vdd} 7u {vdd} 7.01u 0 9u 0 9.01u {vdd} 12.2u {vdd} 12.21u 0
++ 32.2u 0 32.21u {vdd} 35.4u {vdd})
+vexc_src exc_drv 0 pwl(0 0 1u 0 1.01u {vexc} 7u {vexc} 7.01u 0 9u 0 9.01u {vexc} 12.2u {vexc}
++ 12.21u 0 32.2u 0 32.21u {vexc} 35.4u {vexc})
 rexc exc_drv exc 1
 
 .control
 save v(outp) v(outn) i(vdd_src)
-tran 5n 53u 0 20n
+tran 1n 35.4u 0 4n
 let vout = v(outp) - v(outn)
 let idd = -i(vdd_src)
-meas tran final_first avg vout from=10.5u to=11u
+meas tran final_first avg vout from=6.5u to=7u
 meas tran early_first find vout at=4u
-meas tran final_short avg vout from=22.5u to=23u
-meas tran early_short find vout at=16u
-meas tran final_long avg vout from=52.5u to=53u
-meas tran early_long find vout at=46u
-meas tran idd_on avg idd from=10.5u to=11u
+meas tran early_short find vout at=12u
+meas tran early_long find vout at=35.2u
+meas tran idd_on avg idd from=6.5u to=7u
 let error_first = abs(early_first - final_first)
-let error_short = abs(early_short - final_short)
-let error_long = abs(early_long - final_long)
+let error_short = abs(early_short - final_first)
+let error_long = abs(early_long - final_first)
 let worst = max(error_first, max(error_short, error_long))
 let idd_on_ua = idd_on * 1e6
 set worst_mid = "$&worst"
@@ -39,9 +38,9 @@ set idd_on_ua = "$&idd_on_ua"
 alterparam gcode=31
 reset
 save v(outp) v(outn)
-tran 5n 11u 0 20n
+tran 1n 7u 0 4n
 let vout = v(outp) - v(outn)
-meas tran final_swing avg vout from=10.5u to=11u
+meas tran final_swing avg vout from=6.5u to=7u
 meas tran early_swing find vout at=4u
 let error_swing = abs(early_swing - final_swing)
 set worst_swing = "$&error_swing"
@@ -50,9 +49,9 @@ set worst_swing = "$&error_swing"
 alterparam ocode=63
 reset
 save v(outp) v(outn)
-tran 5n 11u 0 20n
+tran 1n 7u 0 4n
 let vout = v(outp) - v(outn)
-meas tran final_top avg vout from=10.5u to=11u
+meas tran final_top avg vout from=6.5u to=7u
 meas tran early_top find vout at=4u
 let error_top = abs(early_top - final_top)
 let settle_mv = max($worst_mid, max($worst_swing, error_top)) * 1e3

@@ -14,7 +14,7 @@ rexc exc_drv exc 1
 
 .control
 save v(outp) v(outn)
-tran 1n 12.2u 0 1n
+tran 1n 12.2u 0 2n
 let vout = v(outp) - v(outn)
 meas tran final_positive avg vout from=6.5u to=7u
 meas tran early_positive find vout at=4u
@@ -30,7 +30,7 @@ set awake_positive = "$&awake_positive"
 alterparam vin=-0.010
 reset
 save v(outp) v(outn)
-tran 1n 7u 0 1n
+tran 1n 7u 0 2n
 let vout = v(outp) - v(outn)
 meas tran final_negative avg vout from=6.5u to=7u
 meas tran early_negative find vout at=4u

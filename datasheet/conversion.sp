@@ -23,7 +23,7 @@ rexc exc_drv exc 1
 
 .control
 save v(outp) v(outn) v(vdd_pin) i(vdd_src)
-tran 5n 37.27u 0 20n
+tran 1n 37.27u 0 4n
 let vout = v(outp) - v(outn)
 let power = -i(vdd_src) * v(vdd_pin)
 meas tran final avg vout from=10.5u to=11u

@@ -14,7 +14,7 @@ rexc exc_drv exc 1
 
 .control
 save v(outp) v(outn) v(en) i(vdd_src)
-tran 5n 5u 0 10n
+tran 1n 5u 0 4n
 let vout = v(outp) - v(outn)
 let idd = -i(vdd_src)
 let enable = v(en)

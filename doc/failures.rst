@@ -251,3 +251,20 @@ Step deck with a 5 ns step
 
 RX stand-in with sixty times its capacitance
    The first stand-in for the second gain range replaced each unit of RX by twelve parallel strings of five units. Its body capacitance, sixty times that of RX, lifted the common-mode loop's bump near 17 MHz above unity gain at fast, and the loop crossed there with 39.4 degrees. The stand-in is two parallel strings of five units through RX's own nodes, 16 unit devices in all, which gives 67.5 degrees at fast.
+
+Wake at -40 C and the top of the supply
+---------------------------------------
+
+Figures in this section come from design decks of the whole front end on the extracted core, with a first enable at +10 mV and re-enables after 20, 100, 500 and 2000 ns off, largest step 2 ns.
+
+Wake decks with a 20 ns step
+   The wake bench, the datasheet's conversion deck and the crossing run took a largest step of 20 ns, which stepped over the X loop's wake. At tt, 1.98 V, -40 C and VEXC 2.0 V the error 3 us after EN read 0.12 mV with 20 ns and 248 mV with 1 ns, and the sign-off corners never combined -40 C with a high supply. The row settle_cold now holds that crossing with each process from a deck with a 2 ns step, and the other wake decks take 4 ns.
+
+CZ starting at VDDA
+   CZ returned to VDDA, so the header's edge left lag and amp at VDDA, 0.64 to 0.86 V above their level, with M9 and M7 off. Ia drove X to VDDA, the tail slewed CZ down at 2IB, and X then swung between the rails three times before the loop held, 3.5 us after EN at tt, 1.98 V, -40 C. Two of the six CZ units of each conveyor now return to VSS, which starts lag at two thirds of VDDA, within 0.32 V of its level at every crossing. With three of six on VSS lag started 0.18 V low and the error was 193 mV.
+
+PB held up after the header's edge
+   The header's edge couples PB toward VDDA through the gates of every PMOS source, and one unit sink pulled it back in about 0.3 us, so Ia, the tails and NCAS all started late. Four unit sinks alone brought the first enable in at 2.4 us at tt and 2.7 us at ss, 1.98 V, -40 C. The PB branch now runs at 2IB.
+
+NCAS restarting from VSS
+   With PB quick and CZ split, every re-enable failed at 1.98 V and -40 C (15 to 62 mV at tt, up to 548 mV at ss), because the pull-down holds NCAS at VSS while EN is low and its branch of IB/2 took 0.4 us to lift it, while Ia drove X to VDDA. A second branch of IB/2 still left 18 mV at ss after 20 ns off. A follower from the start-up's SENSE node now lifts NCAS while the start-up is armed, and the first enable and the four re-enables settle within 1.94 us of EN, the slowest at ss, 1.62 V, -40 C.

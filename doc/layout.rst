@@ -1,12 +1,12 @@
 Core layout
 ===========
 
-The core holds both conveyors, the gain resistor RX and both RZ ladders with their switches. It is one layout, drawn by layout/core.tcl in Magic from the kit's device generators, with every wire drawn by the script. ``make layout`` builds build/layout/core.gds, which is never committed. The core measures 996.6 um by 148.8 um.
+The core holds both conveyors, the gain resistor RX and both RZ ladders with their switches. It is one layout, drawn by layout/core.tcl in Magic from the kit's device generators, with every wire drawn by the script. ``make layout`` builds build/layout/core.gds, which is never committed. The core measures 998.6 um by 149.6 um.
 
 Floorplan
 ---------
 
-The resistor array, the cell core_resistors drawn by layout/resistors.tcl, sits at the centre with RX's centroid at x = 0. Conveyor P, the cell drawn by layout/conveyor.tcl, is placed on the left with its inner edge 10 um from the array, and conveyor N is the same cell mirrored about the vertical through RX's centroid. Each conveyor has an nmos row at the bottom, two channels of metal3 net tracks (one for each row) and a pmos row above them. The MIM capacitors of the X loop stand in six columns at the outer end of the cell, over no device, so that no matched group lies partly under a plate. Every device terminal reaches its net's track on metal2, and the capacitor plates reach the channels on metal4.
+The resistor array, the cell core_resistors drawn by layout/resistors.tcl, sits at the centre with RX's centroid at x = 0. Conveyor P, the cell drawn by layout/conveyor.tcl, is placed on the left with its inner edge 10 um from the array, and conveyor N is the same cell mirrored about the vertical through RX's centroid. Each conveyor has an nmos row at the bottom, two channels of metal3 net tracks (one for each row) and a pmos row above them. The MIM capacitors of the X loop stand in six columns at the outer end of the cell, over no device, so that no matched group lies partly under a plate. Every device terminal reaches its net's track on metal2, and the capacitor plates reach the channels on metal4. The two capacitors of a column drop their lower plates at the same x, so each column serves one net: the third column holds the two units of CZ that return to VSS, on a VSS track at the top of the pmos channel.
 
 The lines that both conveyors share cross the array on metal3 at the height of their tracks. The switch bank of each ladder lies below the array, and the gain bits and the supplies of the bank leave the array at its lower edge.
 

@@ -458,7 +458,7 @@ proc conveyor::draw {} {
     set ordern {VSS NB NCAS tail sink1 sink2 replica tailbias follow drain1 drain2 Y sink3 X
         Xsense sink4 shield shift rsmid mirror amp lag gate miller drain7 drain8 ZS VDDA}
     set orderp {X mirror Z PCAS ZS amp gate lag miller shield tailbias drain1 source fold PPED PB PBC
-        VDDA}
+        VDDA VSS}
     set bottomn [expr {$nheight + 1.0}]
     set bottomp [expr {$bottomn + 0.8 * [llength $ordern] + 1.6}]
     set pbottom [expr {$bottomp + 0.8 * [llength $orderp] + 1.6}]
@@ -477,12 +477,15 @@ proc conveyor::draw {} {
             [list mos m10 $plvt 4 1 1 {Z PCAS ZS ZS}]]]
     lassign [row $pmos -1 $start $pbottom 0.3] pright pheight
 
-    # the outer capacitor CO has X on its top plate and drain1 below, CZ has VDDA below
+    # the outer capacitor CO has X on its top plate and drain1 below, CZ has VDDA below but
+    # for the third column on VSS
+    # the two caps of a column drop their lower plates at the same x, so a column takes one net
     set left {cz1 cz2 cz3 cz4 cz5 cz6 co1 co2 co3 co4 cc}
     set index 0
     foreach name $left {
         set size [expr {$name eq "cc" ? 24 : 30}]
         switch -glob $name {
+            cz5 - cz6 { set terms {lag VSS} }
             cz* { set terms {lag VDDA} }
             co* { set terms {X drain1} }
             cc { set terms {miller X} }

@@ -36,18 +36,32 @@ xm4 MIRROR MIRROR VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=
 xsensep SENSE NCAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off once NCAS is up
 xsensen SENSE NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit sink, wins once NCAS is up
 xkick MIRROR SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls MIRROR low to start
+* NCAS restarts from VSS at every enable while PB and Ia come up at once, and with the
+* cascodes off Ia drives X to VDDA, so a follower from SENSE lifts NCAS until the start-up
+* lets go
+xlift VDDA SENSE NCAS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 2 pF of cascode gates on NCAS, off once SENSE falls
 
 * pmos source line
 * the PB load sits outside the multiplier loop, because inside it the loop took 800 ns to settle
-xm5 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit sink
-xm6 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ unit source, sets PB
+* the header's edge couples PB up toward VDDA through about 8 pF of gates, and only the
+* branch's sink pulls it back, so the branch runs at 2IB
+xm5a PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two unit sinks
+xm5b PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6a PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ two unit sources, set PB
+xm6b PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * nmos cascode line
+* two branches of IB/2 in parallel, for a line that settles with PB
 xm7a STACKN PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ two units in series for IB/2
 xm7b NCAS PB STACKN VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm7c STACKN2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm7d NCAS PB STACKN2 VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm8a NCAS NCAS REPLICAN VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two cascodes in series at IB/2
 xm8b REPLICAN NCAS CASCODEN VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrncas CASCODEN VSS VSS sky130_fd_pr__res_high_po_0p35 l=59.38  $ 60 kohm, 0.3 V under the replica
+xm8c NCAS NCAS REPLICAN2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm8d REPLICAN2 NCAS CASCODEN VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrncas CASCODEN VSS VSS sky130_fd_pr__res_high_po_0p35 l=59.38  $ 60 kohm each, 0.3 V under the replica
+xrncas2 CASCODEN VSS VSS sky130_fd_pr__res_high_po_0p35 l=59.38
 
 * pmos cascode line
 xrpbc VDDA CASCODEP VSS sky130_fd_pr__res_high_po_0p35 l=29.2  $ 30 kohm, 0.3 V over the replica
@@ -66,7 +80,9 @@ CwMIRROR MIRROR VSS 5.1f  $ 60 um
 CwDEGENERATE DEGENERATE VSS 3.4f  $ 40 um
 CwSENSE SENSE VSS 1.7f  $ 20 um
 CwSTACKN STACKN VSS 0.85f  $ 10 um
+CwSTACKN2 STACKN2 VSS 0.85f  $ 10 um
 CwREPLICAN REPLICAN VSS 0.85f  $ 10 um
+CwREPLICAN2 REPLICAN2 VSS 0.85f  $ 10 um
 CwCASCODEN CASCODEN VSS 2.6f  $ 30 um
 CwCASCODEP CASCODEP VSS 2.6f  $ 30 um
 CwSTACKF STACKF VSS 0.85f  $ 10 um

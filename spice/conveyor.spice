@@ -50,17 +50,18 @@ XCO3 X drain1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCO4 X drain1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * lead-lag at the amplifier output
-* CZ returns to VDDA, since on the mirror node it would put a 1 MHz pole inside the loop
-* that CO closes around M9 and M7
-* CZ holds amp at VDDA as the header closes and is recharged through the amplifier, so a
-* larger CZ misses the settling time at ss, -40 C
+* CZ returns to the supplies, since on the mirror node it would put a 1 MHz pole inside the
+* loop that CO closes around M9 and M7
+* lag starts wherever the header's edge divides CZ, and the amplifier slews it from there
+* at 2IB, so four units on VDDA and two on VSS start it near two thirds of VDDA, within
+* 0.3 V of amp's level at every corner, where all six on VDDA started it 0.8 V high
 xrz amp lag VSS sky130_fd_pr__res_high_po_0p35 l=9.09  $ 10 kohm, bounds the amplifier gain above the crossing
 XCZ1 lag VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 10.8 pF in six units, damps the common-mode step
 XCZ2 lag VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCZ3 lag VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCZ4 lag VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCZ5 lag VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCZ6 lag VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCZ5 lag VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCZ6 lag VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gain stage
 XM9 gate amp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ same density as ML2, no systematic offset

@@ -23,7 +23,11 @@ proc figures {bench standin params {models ""} {errors 0}} {
     write_file [file join $work .spiceinit] "set num_threads=1\nset numdgt=10\nset ngbehavior=hsa\n"
 
     # signoff's header comes first and its parameters again at the end, ahead of .end
-    set deck [split [string trimright [read_file [file join $::root benches $bench.sp]]] \n]
+    set path [file join $::root benches $bench.sp]
+    if {![file exists $path]} {
+        set path [file join $::root crossings $bench.sp]
+    }
+    set deck [split [string trimright [read_file $path]] \n]
     set parameters [list ".param vdd=1.8 vexc=1.9 vref=0.5"]
     dict for {name value} $params {
         lappend parameters ".param $name=$value"
@@ -158,6 +162,20 @@ test wake-cold-twice {a time constant twice as long leaves far more than twice t
 test wake-cold-no-output {a front end that never wakes at positive full scale gives no figure} -body {
     figure [figures wake_cold standin_wake [dict replace $wake_case tau_mid 1e30] "" 1] settle_mv
 } -result missing
+
+test wake-ends-known {settling of 0.5 us at mid codes leaves 1.0 mV at 3 us} -body {
+    set result [figures wake_ends standin_wake $wake_case]
+    list [near [figure $result settle_mv] 1.0 0.03] [near [figure $result mid_positive_mv] 1.0 0.03] \
+        [near [figure $result top_positive_mv] 0.224 0.01]
+} -result {1 1 1}
+
+test wake-ends-top-worse {the same error from the top codes} -body {
+    near [figure [figures wake_ends standin_wake [dict replace $wake_case tau_mid 0.4u tau_top 0.5u]] settle_mv] 1.0 0.03
+} -result 1
+
+test wake-ends-negative-worse {the same error from a negative input} -body {
+    near [figure [figures wake_ends standin_wake [dict replace $wake_case tau_mid 0.4u tau_negative 0.5u]] settle_mv] 1.0 0.03
+} -result 1
 
 test sleep-known {300 nA disabled reads as 300 nA} -body {
     near [figure [figures sleep standin_wake $wake_case] idd_off_na] 300 2
