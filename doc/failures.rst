@@ -267,4 +267,4 @@ PB held up after the header's edge
    The header's edge couples PB toward VDDA through the gates of every PMOS source, and one unit sink pulled it back in about 0.3 us, so Ia, the tails and NCAS all started late. Four unit sinks alone brought the first enable in at 2.4 us at tt and 2.7 us at ss, 1.98 V, -40 C. The PB branch now runs at 2IB.
 
 NCAS restarting from VSS
-   With PB quick and CZ split, every re-enable failed at 1.98 V and -40 C (15 to 62 mV at tt, up to 548 mV at ss), because the pull-down holds NCAS at VSS while EN is low and its branch of IB/2 took 0.4 us to lift it, while Ia drove X to VDDA. A second branch of IB/2 still left 18 mV at ss after 20 ns off. A follower from the start-up's SENSE node now lifts NCAS while the start-up is armed, and the first enable and the four re-enables settle within 1.94 us of EN, the slowest at ss, 1.62 V, -40 C.
+   With PB quick and CZ split, every re-enable failed at 1.98 V and -40 C (15 to 62 mV at tt, up to 548 mV at ss), because the pull-down holds NCAS at VSS while EN is low and its branch of IB/2 took 0.4 us to lift it, while Ia drove X to VDDA. A second branch of IB/2 still left 18 mV at ss after 20 ns off. A follower from the start-up's SENSE node now lifts NCAS while the start-up is armed, and the first enable and the four re-enables settle within 1.94 us of EN, the slowest at ss, 1.62 V, -40 C. With the follower the second branch gave no more settling, and it took the common-mode X loop's bump near 19 MHz above unity gain at fast (conveyor_pm 43.4 degrees, 41.0 with RX at 2.5 units), so it was removed.

@@ -51,17 +51,11 @@ xm6a PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 p
 xm6b PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * nmos cascode line
-* two branches of IB/2 in parallel, for a line that settles with PB
 xm7a STACKN PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ two units in series for IB/2
 xm7b NCAS PB STACKN VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm7c STACKN2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm7d NCAS PB STACKN2 VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm8a NCAS NCAS REPLICAN VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two cascodes in series at IB/2
 xm8b REPLICAN NCAS CASCODEN VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm8c NCAS NCAS REPLICAN2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm8d REPLICAN2 NCAS CASCODEN VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrncas CASCODEN VSS VSS sky130_fd_pr__res_high_po_0p35 l=59.38  $ 60 kohm each, 0.3 V under the replica
-xrncas2 CASCODEN VSS VSS sky130_fd_pr__res_high_po_0p35 l=59.38
+xrncas CASCODEN VSS VSS sky130_fd_pr__res_high_po_0p35 l=59.38  $ 60 kohm, 0.3 V under the replica
 
 * pmos cascode line
 xrpbc VDDA CASCODEP VSS sky130_fd_pr__res_high_po_0p35 l=29.2  $ 30 kohm, 0.3 V over the replica
@@ -80,9 +74,7 @@ CwMIRROR MIRROR VSS 5.1f  $ 60 um
 CwDEGENERATE DEGENERATE VSS 3.4f  $ 40 um
 CwSENSE SENSE VSS 1.7f  $ 20 um
 CwSTACKN STACKN VSS 0.85f  $ 10 um
-CwSTACKN2 STACKN2 VSS 0.85f  $ 10 um
 CwREPLICAN REPLICAN VSS 0.85f  $ 10 um
-CwREPLICAN2 REPLICAN2 VSS 0.85f  $ 10 um
 CwCASCODEN CASCODEN VSS 2.6f  $ 30 um
 CwCASCODEP CASCODEP VSS 2.6f  $ 30 um
 CwSTACKF STACKF VSS 0.85f  $ 10 um
