@@ -220,3 +220,21 @@ The landed front end was reviewed again with its core drawn: netlists, layout sc
      - trim tests bridge-positive, bridge-negative, bridge-smaller-fullscale, two-pass-bridge-positive and two-pass-bridge-negative
 
 The lesser points are repaired as well. The wake bench runs a conversion at gain 31 and offset 32, which takes Z to its highest level, besides gain 31 and offset 63. The trim, stab and model benches fail where the signed-off netlist defines no core. The THD bench finds its window from the time vector. The block comments of the schematic blocks are lower-case labels, and the claim beside M1 and M2 reads 0.20 V at tt and 0.14 V at slow, as run. The three command benches share one ngspice runner that keeps stderr apart.
+
+Wake at -40 C and high supply
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - tt, 1.98 V, -40 C: 249 mV off 3 us after EN; a 20 ns step hid it.
+     - serious
+     - Two CZ units on VSS, PB branch at 2IB, NCAS lifted from SENSE at enable.
+     - row settle_cold; ``make wake-crossings``

@@ -54,7 +54,8 @@ XCO4 X drain1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * loop that CO closes around M9 and M7
 * lag starts wherever the header's edge divides CZ, and the amplifier slews it from there
 * at 2IB, so four units on VDDA and two on VSS start it near two thirds of VDDA, within
-* 0.3 V of amp's level at every corner, where all six on VDDA started it 0.8 V high
+* about 0.3 V of amp's level at every corner, where all six on VDDA started it 0.6 to 0.9 V
+* high
 xrz amp lag VSS sky130_fd_pr__res_high_po_0p35 l=9.09  $ 10 kohm, bounds the amplifier gain above the crossing
 XCZ1 lag VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 10.8 pF in six units, damps the common-mode step
 XCZ2 lag VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30

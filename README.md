@@ -91,6 +91,7 @@ Other targets:
 | `make sweeps` | every gain and offset code and the input from -12 to +12 mV on the model, results in build/sweeps/ (recorded in the datasheet) |
 | `make datasheet` | the datasheet's curves and tables from a sign-off run's values.csv and core netlist (VALUES, CORE_VALUES, NETLIST, MODEL_PARAMS and RUN), the datasheet decks and the sweeps; installs Debian's python3-matplotlib where missing |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI, logs in build/crossings/ (results in doc/crossings.rst) |
+| `make wake-crossings` | the first wake at every crossing of 1.62 to 1.98 V and -40 to 105 C with tt, ss and ff at VEXC 1.8 and 2.0 V, at both signs of full scale and both ends of the trim ranges, outside CI (results in doc/crossings.rst) |
 | `make plots` | doc/core_layout.png from the built layout, by layout/plot.py with the klayout module of `$PYTHON_EXE` |
 
 ## Configurations
@@ -109,14 +110,14 @@ signoff/haucia.toml (kind models) holds every locked row of the front end, with 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block: bias, conveyor, rz_ladder, trim_dac, buffer; core and haucia are the levels above |
-| benches/ | ngspice decks wake, sleep, trimrange, bw, cmrr, start, thd, noise, core and core_gain, their shared fixture and stimulus defaults, the command benches trim, stab and model in Tcl with their shared netlist and ngspice helpers, and the matching bench in Python |
+| benches/ | ngspice decks wake, wake_cold, sleep, trimrange, bw, cmrr, start, thd, noise, core and core_gain, their shared fixture and stimulus defaults, the command benches trim, stab and model in Tcl with their shared netlist and ngspice helpers, and the matching bench in Python |
 | model/ | the real-number SystemVerilog model haucia.sv, its testbench, the runner the model bench uses, the committed typical-corner parameters and the make rules for model-test and sweeps |
 | datasheet/ | the datasheet decks, their configuration, the table and plot generators with their tests, and the make rules for the datasheet |
 | layout/ | the core drawn in Magic Tcl: core.tcl places conveyor.tcl's cell twice, mirrored, either side of resistors.tcl's array; plot.py draws its picture, and rc.toml is the configuration of `make layout-rc` |
 | trim/trim.tcl | the production trim procedure |
 | tests/ | tests of the trim procedure, of every bench measurement, of the model bench's readings and of the matching bench, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
-| crossings/ | the configuration of the crossing corners, run by `make crossings` only |
+| crossings/ | the configurations of the crossing corners, crossings.toml for `make crossings` and wake.toml, written by corners.tcl, with the deck wake_ends for `make wake-crossings`, run outside CI only |
 | doc/ | the datasheet with its generated curves and tables, the design review table, the log of design failures, the noise contributors, the crossings, the core's layout document and its picture |
 
 ## Core layout
