@@ -162,7 +162,7 @@ The landed front end was reviewed again with its core drawn: netlists, layout sc
      - Common-mode X loop at tt: the phase lies within 2.5 to 4.5 degrees of -180 from 10 kHz to 100 kHz with 61 to 101 dB of loop gain, while the stab bench read 64 degrees at the crossing and folded a phase past -180 by one turn.
      - serious
      - The stab bench follows the phase over the whole band, prints the least margin wherever the loop gain is above unity (conv_inband_deg) and the gain margin, and fails on a net encirclement of -1. The X loop has an outer Miller capacitor CO (7.2 pF) from X to drain1, which an input follower of Y holds, so the amplifier stays resistive and each mode has one integrator below its crossing. CZ (10.8 pF) returns to VDDA, rc is 6.7 kohm and Ia is doubled.
-     - stab bench and its tests (margin-inband, margin-past, margin-rising, margin-gain, stab-inband), project row conv_inband: 65.3, 63.9 and 66.8 degrees at tt, slow and fast (2.5 degrees at tt before). Project stretch row conv_gm: 2.7 dB at fast, missed and pending (a bump of the common-mode loop near 17 MHz); a smaller rz raises it to 5.2 dB (7.5 kohm) or 6.6 dB (6 kohm) with 1.05 or 1.45 dB of peaking (design runs). The wake overshoot at mid codes and +10 mV rose to 31.7, 51.6 and 28.2% at tt, slow and fast (design runs, extracted core), because CZ on VDDA holds the amplifier output at VDDA as the header closes; splitting CZ between VDDA and VSS cut it but failed the re-enables (1.5 to 2.3 mV at slow). The settle row holds (0.150 mV worst).
+     - stab bench and its tests (margin-inband, margin-past, margin-rising, margin-gain, stab-inband), project row conv_inband: 65.3, 63.9 and 66.8 degrees at tt, slow and fast (2.5 degrees at tt before). Project stretch row conv_gm: 2.7 dB at fast, missed and pending (a bump of the common-mode loop near 17 MHz); a smaller rz raises it to 5.2 dB (7.5 kohm) or 6.6 dB (6 kohm) with 1.05 or 1.45 dB of peaking (design runs). The wake overshoot at mid codes and +10 mV rose to 31.7, 51.6 and 28.2% at tt, slow and fast (design runs, extracted core), because CZ on VDDA held the amplifier output at VDDA as the header closed. With two of six CZ units on VSS, PB at 2IB and NCAS lifted at enable it reads 13.5, 24.0 and 18.5% (model bench block runs in the .ci/run of ce7b0fb), and the re-enables settle. The settle row holds (0.150 mV worst).
    * - D2
      - Differential X loop: crossing at 1.85 MHz with a dip to -155 degrees below it, 2.8 dB of closed-loop X/Y peaking, 48.0 degrees at full scale at slow, and a stab bench that ran at zero input only because the fixture's defaults overrode signoff's header.
      - serious

@@ -16,7 +16,7 @@ The bridge difference is copied onto the X nodes of the two conveyors and so app
 
 ## Results
 
-Every figure below is from `signoff run signoff/haucia.toml` at commit 914934c, which ended SIGNOFF PASS (every row met, both planted circuit faults caught), and from `signoff run signoff/core.toml` at commit 3a8df56, which ended SIGNOFF PASS (no file that configuration reads changed between the two commits). The Source column says what was simulated: "extracted core" means the core (both conveyors, RX and both ladders) as its extracted layout with capacitance, with the bias, the trim DAC and the buffers as schematics with junction areas and estimated wire loads on every internal net; "core alone" is the extracted core in its own configuration; "GDS" is the built layout read by the matching bench; "model" is the real-number model against the same transistors. signoff's tables label every figure of signoff/haucia.toml "schematic", while the header of the run's netlists/core.spice shows that the core was extracted by Magic. ngspice 45 with the SKY130 models. Corners: tt at 1.8 V and 27 C, slow at ss, 1.62 V and -40 C with high resistors and capacitors, fast at ff, 1.98 V and 105 C with low ones. Mismatch rows ran 20 fixed-seed samples at each corner. The datasheet, doc/datasheet.rst, gives each figure with its minimum, typical and maximum.
+Every figure below is from the run of `.ci/run` on a clean clone of commit ce7b0fb, whose `signoff run signoff/haucia.toml` ended SIGNOFF PASS (every row met, both planted circuit faults caught) and whose `signoff run signoff/core.toml` ended SIGNOFF PASS. The Source column says what was simulated: "extracted core" means the core (both conveyors, RX and both ladders) as its extracted layout with capacitance, with the bias, the trim DAC and the buffers as schematics with junction areas and estimated wire loads on every internal net; "core alone" is the extracted core in its own configuration; "GDS" is the built layout read by the matching bench; "model" is the real-number model against the same transistors. signoff's tables label every figure of signoff/haucia.toml "schematic", while the header of the run's netlists/core.spice shows that the core was extracted by Magic. ngspice 45 with the SKY130 models. Corners: tt at 1.8 V and 27 C, slow at ss, 1.62 V and -40 C with high resistors and capacitors, fast at ff, 1.98 V and 105 C with low ones. Mismatch rows ran 20 fixed-seed samples at each corner. The datasheet, doc/datasheet.rst, gives each figure with its minimum, typical and maximum.
 
 | Row | Limit | tt | Worst over the corners | Status | Source |
 |---|---|---|---|---|---|
@@ -24,15 +24,16 @@ Every figure below is from `signoff run signoff/haucia.toml` at commit 914934c, 
 | function: the same at input common modes 0.9 and 1.0 V | 0.36 to 0.44 V | 0.3962 V | 0.3959 V, fast at VEXC 2.0 V | met | extracted core |
 | core_function (core configuration): Z output of the extracted core | 0.36 to 0.44 V | 0.3965 V | 0.3963 V, fast | met | core alone |
 | matching_centroid, matching_mirror (core configuration, project rows) | at most 0.01 um | 0 um, 0 um | (no corner) | met | GDS |
-| settle: output error 3 us after enable, every enable of the wake bench | at most 0.8 mV | 0.0062 mV | 0.150 mV, slow | met | extracted core |
+| settle: output error 3 us after enable, every enable of the wake bench | at most 0.8 mV | 0.0001 mV | 0.0064 mV, slow | met | extracted core |
+| settle_cold (project row): the same at 1.98 V and -40 C with tt, ss and ff transistors, both signs of full scale and a re-enable | at most 0.8 mV | 0 mV | 0.0001 mV, slow | met | extracted core |
 | gain: error after trim, codes held | within ±1% | -0.111% | -0.197%, fast | met | extracted core |
-| gain_mismatch (project row): the same under mismatch | within ±1% | -0.42 to +0.34% | +0.81%, slow sample 18 | met | extracted core |
-| offset: input offset after trim, under mismatch | within ±1 mV | -0.17 to +0.18 mV | +0.56 mV, slow sample 19 | met | extracted core |
+| gain_mismatch (project row): the same under mismatch | within ±1% | -0.37 to +0.36% | +0.65%, slow sample 20 | met | extracted core |
+| offset: input offset after trim, under mismatch | within ±1 mV | -0.18 to +0.19 mV | -0.48 mV, slow sample 18 | met | extracted core |
 | gain_raw: gain before trim, mid codes, 27 C | none | 39.63 | 39.62 to 39.64 | measured | extracted core |
-| offset_raw: offset before trim, under mismatch | none | -2.54 to +4.29 mV | -2.73 to +4.46 mV | measured | extracted core |
+| offset_raw: offset before trim, under mismatch | none | -3.03 to +4.49 mV | -3.34 to +4.72 mV | measured | extracted core |
 | bandwidth: -3 dB, differential, worst of gain codes 0, 16 and 31, slow corner at -40 and 105 C | at least 1 MHz | (slow only) | 3.09 MHz, slow at 105 C | met | extracted core |
-| cmrr: dc, under mismatch | at least 70 dB | 78.9 dB | 76.9 dB, slow sample 19 | met | extracted core |
-| idd_on: enabled supply current | at most 400 uA | 358 uA | (tt only) | met | extracted core |
+| cmrr: dc, under mismatch | at least 70 dB | 80.3 dB | 77.0 dB, slow sample 18 | met | extracted core |
+| idd_on: enabled supply current | at most 400 uA | 368 uA | (tt only) | met | extracted core |
 | idd_off: disabled supply current | at most 500 nA | (fast only) | 3.3 nA, fast | met | extracted core |
 | conveyor_pm: X loop broken at M2, worse of both modes, at 0 and ±10 mV | at least 45 deg | 74.0 deg | 72.6 deg, slow | met | extracted core |
 | conv_inband (project row): least margin wherever the X loop gain is above unity, both modes and both RX loads | at least 30 deg | 65.3 deg | 63.9 deg, slow | met | extracted core |
@@ -40,18 +41,20 @@ Every figure below is from `signoff run signoff/haucia.toml` at commit 914934c, 
 | conv_loop (project row): differential X loop gain | at least 66 dB | 85.0 dB | 78.0 dB, fast | met | extracted core |
 | conv_loop_range2 (project row): the same with RX at 2.5 units | at least 66 dB | 77.4 dB | 70.4 dB, fast | met | extracted core |
 | conv_pm_range2 (project row): conveyor_pm with RX at 2.5 units, at 0 and ±4 mV | at least 45 deg | 65.6 deg | 63.9 deg, slow | met | extracted core |
-| buffer_pm: each buffer with 2 pF, loop broken at its input device | at least 55 deg | 75.0 deg | 73.7 deg, fast | met | extracted core |
+| buffer_pm: each buffer with 2 pF, loop broken at its input device | at least 55 deg | 75.0 deg | 73.6 deg, fast | met | extracted core |
 | iref_pm: trim reference loop, broken | at least 45 deg | 67.7 deg | 66.7 deg, slow | met | extracted core |
 | startup: IB 3 us after the worst of four starts, over running IB | 0.95 to 1.05 | 1.000 | 1.000 | met | extracted core |
 | startup_release: start-up branch 3 us after the worst start | at most 1% of IB | 1e-6% | 8e-5%, fast | met | extracted core |
 | gain_trim_low, gain_trim_high: gain codes 0 and 31 from 16 | at most -12%, at least +12% | -13.42%, +12.53% | -13.43%, +12.53% | met | extracted core |
 | offset_trim_low, offset_trim_high: offset codes 63 and 0 | at most -12 mV, at least +12 mV | -12.39 mV, +12.79 mV | -12.39 mV, +12.79 mV | met | extracted core |
-| model: model against transistors 3 us after enable, OUTP and OUTN single-ended at five code pairs, zero and full scale | within ±0.5% of 0.8 V | -0.049% | -0.088%, slow | met | model |
+| model: model against transistors 3 us after enable, OUTP and OUTN single-ended at five code pairs, zero and full scale | within ±0.5% of 0.8 V | -0.049% | -0.098%, slow | met | model |
 | thd (stretch): 10 mV at 10 kHz | below -60 dB | -89.8 dB | -77.5 dB, fast | met | extracted core |
 | noise (stretch): input-referred, 10 Hz to 10 kHz | below 3 uVrms | 15.3 uVrms | 17.7 uVrms, fast | missed | extracted core |
-| conv_gm (project stretch row): X loop gain margin, both modes and both RX loads | at least 6 dB | 3.7 dB | 2.7 dB, fast | missed | extracted core |
+| conv_gm (project stretch row): X loop gain margin, both modes and both RX loads | at least 6 dB | 3.7 dB | 2.6 dB, fast | missed | extracted core |
 
-The X loop now has one integrator in each mode below its crossing, and its phase stays more than 63 degrees from -180 over the whole band. Of the aims the review of the drawn core set, three are not reached, each after three recorded attempts (doc/design_review.rst, section "Review of the drawn core"): a 50 mV common-mode step at slow leaves 14.8 mV on OUTP - OUTN (aim 10 mV, 9.2 mV on the schematic), the wake overshoot on the extracted core rose to 51.6% at slow instead of falling, and the gain with wire resistance extracted differs by +0.126% from the capacitance-only netlist in `make layout-rc` (aim 0.05%; +0.004% once every resistor head is counted, doc/layout.rst). Those three figures come from the design runs named there, not from the sign-off run. The gain margin of the common-mode X loop at fast (2.7 dB) is the thinnest figure, and it is listed with the noise stretch row in `signoff/pending`, which CI prints. The enabled current rose from 299 to 358 uA at tt with the doubled Ia and the input followers, and the fast corner draws 535 uA (no row). The review's findings and the runs that cover them are in doc/design_review.rst, the crossings in doc/crossings.rst (run before the X loop was recompensated) and the noise contributors in doc/noise.rst.
+The X loop now has one integrator in each mode below its crossing, and its phase stays more than 63 degrees from -180 over the whole band. Of the aims the review of the drawn core set, three are not reached, each after three recorded attempts (doc/design_review.rst, section "Review of the drawn core"): a 50 mV common-mode step at slow leaves 14.8 mV on OUTP - OUTN (aim 10 mV, 9.2 mV on the schematic), the wake overshoot on the extracted core rose to 51.6% at slow in those runs (it now reads 13.5, 24.0 and 18.5% at tt, slow and fast in the model bench's block runs of the run above, and was not judged against that aim again), and the gain with wire resistance extracted differs by +0.126% from the capacitance-only netlist in `make layout-rc` (aim 0.05%; +0.004% once every resistor head is counted, doc/layout.rst). Those three figures come from the design runs named there, not from the sign-off run. The gain margin of the common-mode X loop at fast (2.6 dB) is the thinnest figure, and it is listed with the noise stretch row in `signoff/pending`, which CI prints. The enabled current rose from 299 to 358 uA at tt with the doubled Ia and the input followers and to 368 uA with the PB branch at 2IB, and the fast corner draws 550 uA in the datasheet's conversion deck (no row).
+
+The wake is slowest where -40 C meets the top of the supply range, a crossing that no sign-off corner takes, so the project row settle_cold holds it there with each process. Two of the six CZ units of each conveyor return to VSS, which starts the X loop's lead-lag node near its level, and the bias brings PB and NCAS up together at every enable. `make wake-crossings` wakes the front end at every crossing of 1.62 to 1.98 V and -40 to 105 C with typical, slow and fast transistors, at VEXC 1.8 and 2.0 V, both signs of full scale and both ends of the trim ranges, and every case read at most 0.0076 mV 3 us after EN on the circuits of commit f038da9, whose bias still held a second NCAS branch that was then removed (doc/crossings.rst). The wake decks take a largest step of 4 ns and the settle_cold deck 2 ns. The review's findings and the runs that cover them are in doc/design_review.rst, the crossings in doc/crossings.rst and the noise contributors in doc/noise.rst.
 
 ## Ports
 
